@@ -1,0 +1,30 @@
+PYTHON ?= python3
+BUILD := build
+
+.PHONY: all osdi rtl test signoff macro_rw clean
+
+all: osdi rtl
+
+osdi: $(BUILD)/osdi/fn_tunnel.osdi
+
+$(BUILD)/osdi/fn_tunnel.osdi: models/fn_tunnel.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+rtl: $(BUILD)/rtl/read_sequencer.vvp
+
+$(BUILD)/rtl/read_sequencer.vvp: rtl/read_sequencer.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+macro_rw: all
+	signoff sim signoff/diet_sense.toml macro_rw --corner tt
+
+signoff: all
+	signoff run signoff/diet_sense.toml
+
+clean:
+	rm -rf $(BUILD)

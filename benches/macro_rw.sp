@@ -1,0 +1,194 @@
+macro write and read-back: erase row 3, program 0xC3A5, read it and the untouched row 9 at 640 kb/s
+.include ../circuits/diet_sense.spice
+.include lib/sequencer_cosim.spice
+.include lib/stored_state.spice
+
+.param period=390.625n tedge=2n te=50m tp=50m
+.param t_erase=20u t_erase_end={t_erase+te} t_din={t_erase_end+20u} t_program={t_erase_end+40u}
+.param t_program_end={t_program+tp} t_row4={t_program_end+20u} t_row3={t_program_end+520u}
+.param t_read={t_program_end+600u} t_clock={t_read+period/2}
+.param t_vpp_off={t_clock+90*period} t_stop={t_clock+274*period}
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vpp vpp_src 0 pwl(0 {vpp} {t_vpp_off} {vpp} {t_vpp_off+10u} 0)
+rvpp vpp_src vpp 10
+vbuf vbuf 0 {vdd}
+
+* HOST SIGNALS
+* The clock stays stopped through both write pulses. Edge n of the clock, E(n), is at t_clock + n*period, and the
+* sequencer starts the first bit frame at E16 after read entry.
+vclk clk_src 0 pulse(0 {vdd} {t_clock} {tedge} {tedge} {period/2-tedge} {period})
+vrst rst_src 0 pwl(0 {vdd} 10n {vdd} {10n+tedge} 0 1u 0 {1u+tedge} {vdd})
+
+* mode: erase, standby, program, standby, read row 3, standby with VPP removed, read row 9
+vmode1 mode1_src 0 pwl(0 0 {t_erase} 0 {t_erase+tedge} {vdd} {t_erase_end} {vdd} {t_erase_end+tedge} 0
++ {t_program} 0 {t_program+tedge} {vdd} {t_program_end} {vdd} {t_program_end+tedge} 0)
+vmode0 mode0_src 0 pwl(0 0 {t_program} 0 {t_program+tedge} {vdd} {t_program_end} {vdd} {t_program_end+tedge} 0
++ {t_read} 0 {t_read+tedge} {vdd} {t_clock+81.5*period} {vdd} {t_clock+81.5*period+tedge} 0
++ {t_clock+191.5*period} 0 {t_clock+191.5*period+tedge} {vdd})
+
+* A_ROW is 4 for 500 us after the program pulse ends with the clock stopped, then 3, then 9 between the reads
+varow0 arow0_src 0 pwl(0 0 10u 0 {10u+tedge} {vdd} {t_row4} {vdd} {t_row4+tedge} 0 {t_row3} 0 {t_row3+tedge} {vdd})
+varow1 arow1_src 0 pwl(0 0 10u 0 {10u+tedge} {vdd} {t_row4} {vdd} {t_row4+tedge} 0 {t_row3} 0 {t_row3+tedge} {vdd}
++ {t_clock+100*period} {vdd} {t_clock+100*period+tedge} 0)
+varow2 arow2_src 0 pwl(0 0 {t_row4} 0 {t_row4+tedge} {vdd} {t_row3} {vdd} {t_row3+tedge} 0)
+varow3 arow3_src 0 pwl(0 0 {t_clock+100*period} 0 {t_clock+100*period+tedge} {vdd})
+
+* A_COL counts 0 to 15 in each read, changing 1.5 clocks before the frame that samples it
+vacol0 acol0_src 0 pulse(0 {vdd} {t_clock+18.5*period} {tedge} {tedge} {4*period-tedge} {8*period})
+vacol1 acol1_src 0 pulse(0 {vdd} {t_clock+22.5*period} {tedge} {tedge} {8*period-tedge} {16*period})
+vacol2 acol2_src 0 pulse(0 {vdd} {t_clock+30.5*period} {tedge} {tedge} {16*period-tedge} {32*period})
+vacol3 acol3_src 0 pulse(0 {vdd} {t_clock+46.5*period} {tedge} {tedge} {32*period-tedge} {64*period})
+
+* DIN is 0xC3A5 from before program entry and is cleared 1 ms into the pulse, which the data latches must ignore
+.param din_on={t_din} din_off={t_program+1m}
+vdin_one din_one 0 pwl(0 0 {din_on} 0 {din_on+tedge} {vdd} {din_off} {vdd} {din_off+tedge} 0)
+rdin15 din_one din15 1k
+rdin14 din_one din14 1k
+rdin13 0 din13 1k
+rdin12 0 din12 1k
+rdin11 0 din11 1k
+rdin10 0 din10 1k
+rdin9 din_one din9 1k
+rdin8 din_one din8 1k
+rdin7 din_one din7 1k
+rdin6 0 din6 1k
+rdin5 din_one din5 1k
+rdin4 0 din4 1k
+rdin3 0 din3 1k
+rdin2 din_one din2 1k
+rdin1 0 din1 1k
+rdin0 din_one din0 1k
+
+* host driver impedance
+rclk clk_src clk 1k
+rrst rst_src rst_n 1k
+rmode1 mode1_src mode1 1k
+rmode0 mode0_src mode0 1k
+rarow0 arow0_src a_row0 1k
+rarow1 arow1_src a_row1 1k
+rarow2 arow2_src a_row2 1k
+rarow3 arow3_src a_row3 1k
+racol0 acol0_src a_col0 1k
+racol1 acol1_src a_col1 1k
+racol2 acol2_src a_col2 1k
+racol3 acol3_src a_col3 1k
+
+* SEQUENCER AND MACRO
+xseq vbuf 0 clk rst_n mode1 mode0 a_col3 a_col2 a_col1 a_col0 pre_n readsyn rwl_en col3 col2 col1 col0 ready
++ sequencer_cosim
+xdut vdd 0 vpp mode1 mode0 a_row3 a_row2 a_row1 a_row0 col3 col2 col1 col0
++ din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0
++ pre_n readsyn rwl_en dout diet_sense
+
+* DOUT goes to the tag's baseband logic
+xload dout 0 0 vbuf vbuf dout_n sky130_fd_sc_hd__inv_1
+cdout dout 0 10f
+
+* MEASUREMENT TIMES
+vmt_clock mt_clock 0 {t_clock}
+vmt_program_end mt_program_end 0 {t_program_end}
+vmt_row3 mt_row3 0 {t_row3}
+
+.option chgtol=1e-18 abstol=1e-15 reltol=1e-4
+.tran 10n {t_stop} 0 20u
+
+.control
+set num_threads=1
+save v(dout) v(readsyn) v(ready) v(vdd) v(vpp) v(xdut.sl) v(mt_clock) v(mt_program_end) v(mt_row3)
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save v(xdut.xc$c.fg$r)
+  end
+end
+run
+
+let t_clock = v(mt_clock)[0]
+let period = 390.625e-9
+let vdd_run = v(vdd)[0]
+let half = vdd_run / 2
+
+* BITS READ
+* Row 3 is read at frames 0 to 15 (E16 on), row 9 at frames 48 to 63 (E208 on), both from column 0 up.
+compose written values 1 0 1 0 0 1 0 1 1 1 0 0 0 0 1 1
+compose untouched values 0 1 1 0 1 0 0 1 0 0 1 1 1 1 0 0
+let bit_errors = 0
+let access_worst = 0
+let previous = 0
+let k = 0
+while k < 32
+  if k < 16
+    let frame = k
+    let expected = written[k]
+  else
+    let frame = k + 32
+    let expected = untouched[k - 16]
+  end
+  let t_syn = t_clock + (17 + 4 * frame) * period
+  let t_sample = t_clock + (19 + 4 * frame) * period
+  let t_window = t_syn + period
+  let got = -1
+  meas tran got find v(dout) at=$&t_sample
+  let bit = got > half
+  if bit ne expected
+    let bit_errors = bit_errors + 1
+  end
+  let syn_at = -1
+  let dout_at = -1
+  let t_from = t_syn - 20e-9
+  meas tran syn_at when v(readsyn)=$&half rise=1 from=$&t_from
+  meas tran dout_at when v(dout)=$&half cross=1 from=$&t_from to=$&t_window
+  if expected ne previous
+    if dout_at > 0
+      let access = dout_at - syn_at
+    else
+      let access = 1e-6
+    end
+    if access > access_worst
+      let access_worst = access
+    end
+  end
+  let previous = bit
+  let k = k + 1
+end
+let access_ns = 1e9 * access_worst
+print bit_errors access_ns
+
+* FLOATING GATES
+* The two rows read back, before and after the writes
+let t_program_end = v(mt_program_end)[0]
+let t_row3 = v(mt_row3)[0]
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran fg_start find v(xdut.xc$c.fg3) at=1u
+  meas tran fg_end find v(xdut.xc$c.fg3) at=$&t_row3
+  echo "fg_row3_start_col$c = $&fg_start"
+  echo "fg_row3_col$c = $&fg_end"
+  meas tran fg_end find v(xdut.xc$c.fg9) at=$&t_row3
+  echo "fg_row9_col$c = $&fg_end"
+end
+
+* Row 4 while A_ROW points at it with the clock stopped after the program pulse
+let row4_drift = 0
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran fg_a find v(xdut.xc$c.fg4) at=$&t_program_end
+  meas tran fg_b find v(xdut.xc$c.fg4) at=$&t_row3
+  if abs(fg_b - fg_a) > row4_drift
+    let row4_drift = abs(fg_b - fg_a)
+  end
+end
+let row4_drift_mv = 1000 * row4_drift
+
+* Readout gate to source over the whole run, every cell
+let mr_gate_max_v = -10
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let vgs = v(xdut.xc$c.fg$r) - v(xdut.sl)
+    if vecmax(vgs) > mr_gate_max_v
+      let mr_gate_max_v = vecmax(vgs)
+    end
+  end
+end
+print row4_drift_mv mr_gate_max_v
+.endc
+.end

@@ -1,0 +1,100 @@
+macro supply current reading the alternating word of row 5 at 640 kb/s
+.include ../circuits/diet_sense.spice
+.include lib/sequencer_cosim.spice
+.include lib/stored_state.spice
+
+.param period=390.625n tedge=2n
+.param t_read=2u t_clock={t_read+period/2} t_stop={t_clock+82*period}
+
+* SUPPLIES
+* The macro alone is fed from vdd and vpp. The sequencer's buffers and the DOUT load run from vbuf.
+vdd vdd 0 {vdd}
+vpp vpp 0 {vpp}
+vbuf vbuf 0 {vdd}
+
+* HOST SIGNALS
+vclk clk_src 0 pulse(0 {vdd} {t_clock} {tedge} {tedge} {period/2-tedge} {period})
+vrst rst_src 0 pwl(0 {vdd} 10n {vdd} {10n+tedge} 0 1u 0 {1u+tedge} {vdd})
+vmode0 mode0_src 0 pwl(0 0 {t_read} 0 {t_read+tedge} {vdd})
+vrow_high row_high 0 {vdd}
+vacol0 acol0_src 0 pulse(0 {vdd} {t_clock+18.5*period} {tedge} {tedge} {4*period-tedge} {8*period})
+vacol1 acol1_src 0 pulse(0 {vdd} {t_clock+22.5*period} {tedge} {tedge} {8*period-tedge} {16*period})
+vacol2 acol2_src 0 pulse(0 {vdd} {t_clock+30.5*period} {tedge} {tedge} {16*period-tedge} {32*period})
+vacol3 acol3_src 0 pulse(0 {vdd} {t_clock+46.5*period} {tedge} {tedge} {32*period-tedge} {64*period})
+
+* host driver impedance, row 5 addressed, DIN low
+rclk clk_src clk 1k
+rrst rst_src rst_n 1k
+rmode1 0 mode1 1k
+rmode0 mode0_src mode0 1k
+rarow3 0 a_row3 1k
+rarow2 row_high a_row2 1k
+rarow1 0 a_row1 1k
+rarow0 row_high a_row0 1k
+racol0 acol0_src a_col0 1k
+racol1 acol1_src a_col1 1k
+racol2 acol2_src a_col2 1k
+racol3 acol3_src a_col3 1k
+rdin15 0 din15 1k
+rdin14 0 din14 1k
+rdin13 0 din13 1k
+rdin12 0 din12 1k
+rdin11 0 din11 1k
+rdin10 0 din10 1k
+rdin9 0 din9 1k
+rdin8 0 din8 1k
+rdin7 0 din7 1k
+rdin6 0 din6 1k
+rdin5 0 din5 1k
+rdin4 0 din4 1k
+rdin3 0 din3 1k
+rdin2 0 din2 1k
+rdin1 0 din1 1k
+rdin0 0 din0 1k
+
+* SEQUENCER AND MACRO
+xseq vbuf 0 clk rst_n mode1 mode0 a_col3 a_col2 a_col1 a_col0 pre_n readsyn rwl_en col3 col2 col1 col0 ready
++ sequencer_cosim
+xdut vdd 0 vpp mode1 mode0 a_row3 a_row2 a_row1 a_row0 col3 col2 col1 col0
++ din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0
++ pre_n readsyn rwl_en dout diet_sense
+xload dout 0 0 vbuf vbuf dout_n sky130_fd_sc_hd__inv_1
+cdout dout 0 10f
+
+vmt_clock mt_clock 0 {t_clock}
+
+.option chgtol=1e-18 abstol=1e-15 reltol=1e-4
+.tran 10n {t_stop}
+
+.control
+set num_threads=1
+save i(vdd) i(vpp) v(dout) v(vdd) v(mt_clock)
+run
+let t_clock = v(mt_clock)[0]
+let period = 390.625e-9
+
+* whole frames 2 to 13, well after the settle
+let t_from = t_clock + (16 + 4 * 2) * period
+let t_to = t_clock + (16 + 4 * 14) * period
+meas tran q_vdd integ i(vdd) from=$&t_from to=$&t_to
+meas tran q_vpp integ i(vpp) from=$&t_from to=$&t_to
+let idd_vdd_ua = -1e6 * q_vdd / (t_to - t_from)
+let idd_vpp_ua = -1e6 * q_vpp / (t_to - t_from)
+let idd_ua = idd_vdd_ua + idd_vpp_ua
+
+* the word read, as a check that the frames were reads
+let half = v(vdd)[0] / 2
+let ones = 0
+let k = 0
+while k < 16
+  let t_sample = t_clock + (19 + 4 * k) * period
+  let got = -1
+  meas tran got find v(dout) at=$&t_sample
+  if got > half
+    let ones = ones + 1
+  end
+  let k = k + 1
+end
+print idd_ua idd_vdd_ua idd_vpp_ua ones
+.endc
+.end
