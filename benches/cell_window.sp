@@ -12,13 +12,13 @@ cell window: erase, program and inhibit of one bit cell against time
 * d: erase-inhibited row, CG one diode drop below VPP, under the same four erases
 .subckt window_set vw=5 vdiode=0.8
 .param vinh={vw/2}
-xa cga tga 0 0 fga 0 bitcell
+xa cga tga 0 0 fga 0 0 bitcell
 na fga tga fnt
-xb cga tgb 0 0 fgb 0 bitcell
+xb cga tgb 0 0 fgb 0 0 bitcell
 nb fgb tgb fnt
-xc 0 tgc 0 0 fgc 0 bitcell
+xc 0 tgc 0 0 fgc 0 0 bitcell
 nc fgc tgc fnt
-xd cgd tgc 0 0 fgd 0 bitcell
+xd cgd tgc 0 0 fgd 0 0 bitcell
 nd fgd tgc fnt
 
 vcg ecg 0 pwl(0 0 {t2} 0 {t2+tr} {vw} {t2+tp} {vw} {t2+tp+tr} 0 {t4} 0 {t4+tr} {vw} {t4+tp} {vw} {t4+tp+tr} 0)

@@ -7,11 +7,11 @@ macro write and read-back: erase row 3, program 0xC3A5, read it and the untouche
 .param t_erase=20u t_erase_end={t_erase+te} t_din={t_erase_end+20u} t_program={t_erase_end+40u}
 .param t_program_end={t_program+tp} t_row4={t_program_end+20u} t_row3={t_program_end+520u}
 .param t_read={t_program_end+600u} t_clock={t_read+period/2}
-.param t_vpp_off={t_clock+90*period} t_stop={t_clock+274*period}
+.param t_vpp_off={t_clock+84*period} t_stop={t_clock+210*period}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vpp vpp_src 0 pwl(0 {vpp} {t_vpp_off} {vpp} {t_vpp_off+10u} 0)
+vpp vpp_src 0 pwl(0 {vpp} {t_vpp_off} {vpp} {t_vpp_off+5u} 0)
 rvpp vpp_src vpp 10
 vbuf vbuf 0 {vdd}
 
@@ -26,7 +26,7 @@ vmode1 mode1_src 0 pwl(0 0 {t_erase} 0 {t_erase+tedge} {vdd} {t_erase_end} {vdd}
 + {t_program} 0 {t_program+tedge} {vdd} {t_program_end} {vdd} {t_program_end+tedge} 0)
 vmode0 mode0_src 0 pwl(0 0 {t_program} 0 {t_program+tedge} {vdd} {t_program_end} {vdd} {t_program_end+tedge} 0
 + {t_read} 0 {t_read+tedge} {vdd} {t_clock+81.5*period} {vdd} {t_clock+81.5*period+tedge} 0
-+ {t_clock+191.5*period} 0 {t_clock+191.5*period+tedge} {vdd})
++ {t_clock+127.5*period} 0 {t_clock+127.5*period+tedge} {vdd})
 
 * A_ROW is 4 for 500 us after the program pulse ends with the clock stopped, then 3, then 9 between the reads
 varow0 arow0_src 0 pwl(0 0 10u 0 {10u+tedge} {vdd} {t_row4} {vdd} {t_row4+tedge} 0 {t_row3} 0 {t_row3+tedge} {vdd})
@@ -90,19 +90,26 @@ cdout dout 0 10f
 vmt_clock mt_clock 0 {t_clock}
 vmt_program_end mt_program_end 0 {t_program_end}
 vmt_row3 mt_row3 0 {t_row3}
+vmt_read_phase mt_read_phase 0 pwl(0 0 {t_read-10u} 0 {t_read-9u} 1)
 
-.option chgtol=1e-18 abstol=1e-15 reltol=1e-4
+.option chgtol=1e-18 abstol=1e-15 klu
 .tran 10n {t_stop} 0 20u
 
 .control
 set num_threads=1
-save v(dout) v(readsyn) v(ready) v(vdd) v(vpp) v(xdut.sl) v(mt_clock) v(mt_program_end) v(mt_row3)
+save v(dout) v(readsyn) v(ready) v(vdd) v(vpp) v(xdut.sl) v(mt_clock) v(mt_program_end) v(mt_row3) v(mt_read_phase)
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xdut.xc$c.fg$r)
+    save v(xdut.xc{$c}.fg{$r})
   end
 end
+* The tight tolerances matter only while charge tunnels, and would stall the clocked read, so they are
+* relaxed to the defaults once the writes are over.
+stop when v(mt_read_phase) > 0.5
 run
+delete all
+option chgtol=1e-14 abstol=1e-12
+resume
 
 let t_clock = v(mt_clock)[0]
 let period = 390.625e-9
@@ -110,7 +117,7 @@ let vdd_run = v(vdd)[0]
 let half = vdd_run / 2
 
 * BITS READ
-* Row 3 is read at frames 0 to 15 (E16 on), row 9 at frames 48 to 63 (E208 on), both from column 0 up.
+* Row 3 is read at frames 0 to 15 (E16 on), row 9 at frames 32 to 47 (E144 on), both from column 0 up.
 compose written values 1 0 1 0 0 1 0 1 1 1 0 0 0 0 1 1
 compose untouched values 0 1 1 0 1 0 0 1 0 0 1 1 1 1 0 0
 let bit_errors = 0
@@ -122,7 +129,7 @@ while k < 32
     let frame = k
     let expected = written[k]
   else
-    let frame = k + 32
+    let frame = k + 16
     let expected = untouched[k - 16]
   end
   let t_syn = t_clock + (17 + 4 * frame) * period
@@ -160,19 +167,19 @@ print bit_errors access_ns
 let t_program_end = v(mt_program_end)[0]
 let t_row3 = v(mt_row3)[0]
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran fg_start find v(xdut.xc$c.fg3) at=1u
-  meas tran fg_end find v(xdut.xc$c.fg3) at=$&t_row3
-  echo "fg_row3_start_col$c = $&fg_start"
-  echo "fg_row3_col$c = $&fg_end"
-  meas tran fg_end find v(xdut.xc$c.fg9) at=$&t_row3
-  echo "fg_row9_col$c = $&fg_end"
+  meas tran fg_start find v(xdut.xc{$c}.fg3) at=1u
+  meas tran fg_end find v(xdut.xc{$c}.fg3) at=$&t_row3
+  echo "fg_row3_start_col{$c} = $&fg_start"
+  echo "fg_row3_col{$c} = $&fg_end"
+  meas tran fg_end find v(xdut.xc{$c}.fg9) at=$&t_row3
+  echo "fg_row9_col{$c} = $&fg_end"
 end
 
 * Row 4 while A_ROW points at it with the clock stopped after the program pulse
 let row4_drift = 0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran fg_a find v(xdut.xc$c.fg4) at=$&t_program_end
-  meas tran fg_b find v(xdut.xc$c.fg4) at=$&t_row3
+  meas tran fg_a find v(xdut.xc{$c}.fg4) at=$&t_program_end
+  meas tran fg_b find v(xdut.xc{$c}.fg4) at=$&t_row3
   if abs(fg_b - fg_a) > row4_drift
     let row4_drift = abs(fg_b - fg_a)
   end
@@ -183,7 +190,7 @@ let row4_drift_mv = 1000 * row4_drift
 let mr_gate_max_v = -10
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let vgs = v(xdut.xc$c.fg$r) - v(xdut.sl)
+    let vgs = v(xdut.xc{$c}.fg{$r}) - v(xdut.sl)
     if vecmax(vgs) > mr_gate_max_v
       let mr_gate_max_v = vecmax(vgs)
     end

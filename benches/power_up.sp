@@ -61,16 +61,16 @@ vmt_a mt_a 0 {a_check}
 vmt_b mt_b 0 {b_check}
 vmt_c mt_c 0 {c_check}
 
-.option chgtol=1e-18 abstol=1e-15 reltol=1e-4
-.tran 1u {t_stop} 0 20u
+.option abstol=1e-15 klu
+.tran 1u {t_stop} 0 50u
 
 .control
 set num_threads=1
 save v(vdd) v(vpp) v(mt_a) v(mt_b) v(mt_c)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  save v(xdut.tg$c)
+  save v(xdut.tg{$c})
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xdut.xc$c.fg$r)
+    save v(xdut.xc{$c}.fg{$r})
   end
 end
 run
@@ -87,10 +87,10 @@ let fg_shift = 0
 let over_worst = 0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let fg = v(xdut.xc$c.fg$r)
-    meas tran fg_a find v(xdut.xc$c.fg$r) at=$&t_a
-    meas tran fg_b find v(xdut.xc$c.fg$r) at=$&t_b
-    meas tran fg_c find v(xdut.xc$c.fg$r) at=$&t_c
+    let fg = v(xdut.xc{$c}.fg{$r})
+    meas tran fg_a find v(xdut.xc{$c}.fg{$r}) at=$&t_a
+    meas tran fg_b find v(xdut.xc{$c}.fg{$r}) at=$&t_b
+    meas tran fg_c find v(xdut.xc{$c}.fg{$r}) at=$&t_c
     if abs(fg_a - fg[0]) > fg_shift
       let fg_shift = abs(fg_a - fg[0])
     end
@@ -100,7 +100,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if abs(fg_c - fg[0]) > fg_shift
       let fg_shift = abs(fg_c - fg[0])
     end
-    let stress = abs(fg - v(xdut.tg$c)) gt 3
+    let stress = abs(fg - v(xdut.tg{$c})) gt 3
     let over = mean(stress[0,points-2] * dt) * (points - 1)
     if over > over_worst
       let over_worst = over

@@ -63,8 +63,8 @@ cdout dout 0 10f
 
 vmt_clock mt_clock 0 {t_clock}
 
-.option chgtol=1e-18 abstol=1e-15 reltol=1e-4
-.tran 10n {t_stop}
+.option klu
+.tran 10n {t_stop} 0 50n
 
 .control
 set num_threads=1

@@ -40,6 +40,8 @@ ntunnel15 fg15 tg fnt
 
 * CONTROL
 xhold vdd vss vpp mode1 mode0 erase program hold sl power_hold
+* wire estimate: SL mesh across the array
+csl_wire sl vss 300f
 
 * ROWS
 xrows vdd vss vpp a_row3 a_row2 a_row1 a_row0 erase program hold rwl_en
