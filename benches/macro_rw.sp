@@ -4,21 +4,28 @@ macro write and read-back: erase row 3, program 0xC3A5, read it and the untouche
 .include lib/stored_state.spice
 
 .param period=390.625n tedge=2n te=50m tp=50m
-.param t_erase=20u t_erase_end={t_erase+te} t_din={t_erase_end+20u} t_program={t_erase_end+40u}
+.param t_power=1u t_vpp_on=12u
+.param t_erase=60u t_erase_end={t_erase+te} t_din={t_erase_end+20u} t_program={t_erase_end+40u}
 .param t_program_end={t_program+tp} t_row4={t_program_end+20u} t_row3={t_program_end+520u}
 .param t_read={t_program_end+600u} t_clock={t_read+period/2}
 .param t_vpp_off={t_clock+84*period} t_stop={t_clock+210*period}
 
 * SUPPLIES
-vdd vdd 0 {vdd}
-vpp vpp_src 0 pwl(0 {vpp} {t_vpp_off} {vpp} {t_vpp_off+5u} 0)
+* The run starts with every node at 0 and the supplies off, which is an exact standby point, so no operating point
+* is solved. VDD comes up first, then VPP.
+vdd vdd 0 pwl(0 0 {t_power} 0 {t_power+10u} {vdd})
+vpp vpp_src 0 pwl(0 0 {t_vpp_on} 0 {t_vpp_on+10u} {vpp} {t_vpp_off} {vpp} {t_vpp_off+5u} 0)
 rvpp vpp_src vpp 10
 vbuf vbuf 0 {vdd}
 
 * HOST SIGNALS
 * The clock stays stopped through both write pulses. Edge n of the clock, E(n), is at t_clock + n*period, and the
 * sequencer starts the first bit frame at E16 after read entry.
-vclk clk_src 0 pulse(0 {vdd} {t_clock} {tedge} {tedge} {period/2-tedge} {period})
+vclk clk_free 0 pulse(0 {vdd} {t_clock} {tedge} {tedge} {period/2-tedge} {period})
+* the host also stops the clock in the standby between the two reads, switching it while it is low
+vclk_gate clk_gate 0 pwl(0 1 {t_clock+82.75*period} 1 {t_clock+82.75*period+tedge} 0
++ {t_clock+126.75*period} 0 {t_clock+126.75*period+tedge} 1)
+bclk clk_src 0 v = v(clk_free) * v(clk_gate)
 vrst rst_src 0 pwl(0 {vdd} 10n {vdd} {10n+tedge} 0 1u 0 {1u+tedge} {vdd})
 
 * mode: erase, standby, program, standby, read row 3, standby with VPP removed, read row 9
@@ -29,8 +36,8 @@ vmode0 mode0_src 0 pwl(0 0 {t_program} 0 {t_program+tedge} {vdd} {t_program_end}
 + {t_clock+127.5*period} 0 {t_clock+127.5*period+tedge} {vdd})
 
 * A_ROW is 4 for 500 us after the program pulse ends with the clock stopped, then 3, then 9 between the reads
-varow0 arow0_src 0 pwl(0 0 10u 0 {10u+tedge} {vdd} {t_row4} {vdd} {t_row4+tedge} 0 {t_row3} 0 {t_row3+tedge} {vdd})
-varow1 arow1_src 0 pwl(0 0 10u 0 {10u+tedge} {vdd} {t_row4} {vdd} {t_row4+tedge} 0 {t_row3} 0 {t_row3+tedge} {vdd}
+varow0 arow0_src 0 pwl(0 0 30u 0 {30u+tedge} {vdd} {t_row4} {vdd} {t_row4+tedge} 0 {t_row3} 0 {t_row3+tedge} {vdd})
+varow1 arow1_src 0 pwl(0 0 30u 0 {30u+tedge} {vdd} {t_row4} {vdd} {t_row4+tedge} 0 {t_row3} 0 {t_row3+tedge} {vdd}
 + {t_clock+100*period} {vdd} {t_clock+100*period+tedge} 0)
 varow2 arow2_src 0 pwl(0 0 {t_row4} 0 {t_row4+tedge} {vdd} {t_row3} {vdd} {t_row3+tedge} 0)
 varow3 arow3_src 0 pwl(0 0 {t_clock+100*period} 0 {t_clock+100*period+tedge} {vdd})
@@ -88,44 +95,48 @@ cdout dout 0 10f
 
 * MEASUREMENT TIMES
 vmt_clock mt_clock 0 {t_clock}
-vmt_program_end mt_program_end 0 {t_program_end}
+vmt_row4 mt_row4 0 {t_row4}
 vmt_row3 mt_row3 0 {t_row3}
 vmt_read_phase mt_read_phase 0 pwl(0 0 {t_read-10u} 0 {t_read-9u} 1)
 
 .option chgtol=1e-18 abstol=1e-15 klu
-.tran 10n {t_stop} 0 20u
+.tran 10n {t_stop} 0 50u uic
 
 .control
 set num_threads=1
-save v(dout) v(readsyn) v(ready) v(vdd) v(vpp) v(xdut.sl) v(mt_clock) v(mt_program_end) v(mt_row3) v(mt_read_phase)
+save v(dout) v(readsyn) v(ready) v(vdd) v(vpp) v(xdut.sl) v(mt_clock) v(mt_row4) v(mt_row3) v(mt_read_phase)
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save v(xdut.xc{$c}.fg{$r})
   end
 end
 * The tight tolerances matter only while charge tunnels, and would stall the clocked read, so they are
-* relaxed to the defaults once the writes are over.
+* relaxed to the defaults, with device bypass, once the writes are over.
 stop when v(mt_read_phase) > 0.5
 run
 delete all
-option chgtol=1e-14 abstol=1e-12
+option chgtol=1e-14 abstol=1e-12 bypass=1
 resume
 
 let t_clock = v(mt_clock)[0]
 let period = 390.625e-9
-let vdd_run = v(vdd)[0]
+let vdd_run = vecmax(v(vdd))
 let half = vdd_run / 2
 
 * BITS READ
 * Row 3 is read at frames 0 to 15 (E16 on), row 9 at frames 32 to 47 (E144 on), both from column 0 up.
+* Edges are found on the vectors, because a time passed through $& keeps only seven digits (100 ns at 100 ms).
 compose written values 1 0 1 0 0 1 0 1 1 1 0 0 0 0 1 1
 compose untouched values 0 1 1 0 1 0 0 1 0 0 1 1 1 1 0 0
+let t = time
+let syn_high = v(readsyn) gt half
+let dout_high = v(dout) gt half
 let bit_errors = 0
 let access_worst = 0
 let previous = 0
 let k = 0
-while k < 32
-  if k < 16
+while k lt 32
+  if k lt 16
     let frame = k
     let expected = written[k]
   else
@@ -134,25 +145,19 @@ while k < 32
   end
   let t_syn = t_clock + (17 + 4 * frame) * period
   let t_sample = t_clock + (19 + 4 * frame) * period
-  let t_window = t_syn + period
   let got = -1
   meas tran got find v(dout) at=$&t_sample
-  let bit = got > half
+  let bit = got gt half
   if bit ne expected
     let bit_errors = bit_errors + 1
   end
-  let syn_at = -1
-  let dout_at = -1
-  let t_from = t_syn - 20e-9
-  meas tran syn_at when v(readsyn)=$&half rise=1 from=$&t_from
-  meas tran dout_at when v(dout)=$&half cross=1 from=$&t_from to=$&t_window
+  let window = (t ge (t_syn - 20e-9)) * (t le (t_syn + period))
+  let syn_at = vecmin(t + (1 - window * syn_high))
+  let moved = window * (t ge syn_at) * abs(dout_high - previous)
+  let dout_at = vecmin(t + (1 - moved))
   if expected ne previous
-    if dout_at > 0
-      let access = dout_at - syn_at
-    else
-      let access = 1e-6
-    end
-    if access > access_worst
+    let access = dout_at - syn_at
+    if access gt access_worst
       let access_worst = access
     end
   end
@@ -164,10 +169,10 @@ print bit_errors access_ns
 
 * FLOATING GATES
 * The two rows read back, before and after the writes
-let t_program_end = v(mt_program_end)[0]
+let t_row4 = v(mt_row4)[0]
 let t_row3 = v(mt_row3)[0]
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran fg_start find v(xdut.xc{$c}.fg3) at=1u
+  meas tran fg_start find v(xdut.xc{$c}.fg3) at=50u
   meas tran fg_end find v(xdut.xc{$c}.fg3) at=$&t_row3
   echo "fg_row3_start_col{$c} = $&fg_start"
   echo "fg_row3_col{$c} = $&fg_end"
@@ -178,7 +183,7 @@ end
 * Row 4 while A_ROW points at it with the clock stopped after the program pulse
 let row4_drift = 0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran fg_a find v(xdut.xc{$c}.fg4) at=$&t_program_end
+  meas tran fg_a find v(xdut.xc{$c}.fg4) at=$&t_row4
   meas tran fg_b find v(xdut.xc{$c}.fg4) at=$&t_row3
   if abs(fg_b - fg_a) > row4_drift
     let row4_drift = abs(fg_b - fg_a)

@@ -4,17 +4,19 @@ macro supply current reading the alternating word of row 5 at 640 kb/s
 .include lib/stored_state.spice
 
 .param period=390.625n tedge=2n
-.param t_read=2u t_clock={t_read+period/2} t_stop={t_clock+82*period}
+.param t_power=1u t_vpp_on=12u
+.param t_read=40u t_clock={t_read+period/2} t_stop={t_clock+82*period}
 
 * SUPPLIES
 * The macro alone is fed from vdd and vpp. The sequencer's buffers and the DOUT load run from vbuf.
-vdd vdd 0 {vdd}
-vpp vpp 0 {vpp}
+* The run starts with every node at 0 and the supplies off, an exact standby point, so no operating point is solved.
+vdd vdd 0 pwl(0 0 {t_power} 0 {t_power+10u} {vdd})
+vpp vpp 0 pwl(0 0 {t_vpp_on} 0 {t_vpp_on+10u} {vpp})
 vbuf vbuf 0 {vdd}
 
 * HOST SIGNALS
 vclk clk_src 0 pulse(0 {vdd} {t_clock} {tedge} {tedge} {period/2-tedge} {period})
-vrst rst_src 0 pwl(0 {vdd} 10n {vdd} {10n+tedge} 0 1u 0 {1u+tedge} {vdd})
+vrst rst_src 0 pwl(0 {vdd} 10n {vdd} {10n+tedge} 0 30u 0 {30u+tedge} {vdd})
 vmode0 mode0_src 0 pwl(0 0 {t_read} 0 {t_read+tedge} {vdd})
 vrow_high row_high 0 {vdd}
 vacol0 acol0_src 0 pulse(0 {vdd} {t_clock+18.5*period} {tedge} {tedge} {4*period-tedge} {8*period})
@@ -63,8 +65,8 @@ cdout dout 0 10f
 
 vmt_clock mt_clock 0 {t_clock}
 
-.option klu
-.tran 10n {t_stop} 0 50n
+.option klu bypass=1
+.tran 10n {t_stop} 0 50n uic
 
 .control
 set num_threads=1
@@ -83,7 +85,7 @@ let idd_vpp_ua = -1e6 * q_vpp / (t_to - t_from)
 let idd_ua = idd_vdd_ua + idd_vpp_ua
 
 * the word read, as a check that the frames were reads
-let half = v(vdd)[0] / 2
+let half = vecmax(v(vdd)) / 2
 let ones = 0
 let k = 0
 while k < 16
