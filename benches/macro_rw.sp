@@ -8,7 +8,7 @@ macro write and read-back: erase row 3, program 0xC3A5, read it and the untouche
 .param t_erase=60u t_erase_end={t_erase+te} t_din={t_erase_end+20u} t_program={t_erase_end+40u}
 .param t_program_end={t_program+tp} t_row4={t_program_end+20u} t_row3={t_program_end+520u}
 .param t_read={t_program_end+600u} t_clock={t_read+period/2}
-.param t_vpp_off={t_clock+84*period} t_stop={t_clock+210*period}
+.param t_vpp_off={t_clock+76*period} t_stop={t_clock+202*period}
 
 * SUPPLIES
 * The run starts with every node at 0 and the supplies off, which is an exact standby point, so no operating point
@@ -20,10 +20,10 @@ vbuf vbuf 0 {vdd}
 
 * HOST SIGNALS
 * The clock stays stopped through both write pulses. Edge n of the clock, E(n), is at t_clock + n*period, and the
-* sequencer starts the first bit frame at E16 after read entry.
+* sequencer starts the first bit frame at E8 after read entry.
 vclk clk_free 0 pulse(0 {vdd} {t_clock} {tedge} {tedge} {period/2-tedge} {period})
 * the host also stops the clock in the standby between the two reads, switching it while it is low
-vclk_gate clk_gate 0 pwl(0 1 {t_clock+82.75*period} 1 {t_clock+82.75*period+tedge} 0
+vclk_gate clk_gate 0 pwl(0 1 {t_clock+74.75*period} 1 {t_clock+74.75*period+tedge} 0
 + {t_clock+126.75*period} 0 {t_clock+126.75*period+tedge} 1)
 bclk clk_src 0 v = v(clk_free) * v(clk_gate)
 vrst rst_src 0 pwl(0 {vdd} 10n {vdd} {10n+tedge} 0 1u 0 {1u+tedge} {vdd})
@@ -32,7 +32,7 @@ vrst rst_src 0 pwl(0 {vdd} 10n {vdd} {10n+tedge} 0 1u 0 {1u+tedge} {vdd})
 vmode1 mode1_src 0 pwl(0 0 {t_erase} 0 {t_erase+tedge} {vdd} {t_erase_end} {vdd} {t_erase_end+tedge} 0
 + {t_program} 0 {t_program+tedge} {vdd} {t_program_end} {vdd} {t_program_end+tedge} 0)
 vmode0 mode0_src 0 pwl(0 0 {t_program} 0 {t_program+tedge} {vdd} {t_program_end} {vdd} {t_program_end+tedge} 0
-+ {t_read} 0 {t_read+tedge} {vdd} {t_clock+81.5*period} {vdd} {t_clock+81.5*period+tedge} 0
++ {t_read} 0 {t_read+tedge} {vdd} {t_clock+73.5*period} {vdd} {t_clock+73.5*period+tedge} 0
 + {t_clock+127.5*period} 0 {t_clock+127.5*period+tedge} {vdd})
 
 * A_ROW is 4 for 500 us after the program pulse ends with the clock stopped, then 3, then 9 between the reads
@@ -43,10 +43,10 @@ varow2 arow2_src 0 pwl(0 0 {t_row4} 0 {t_row4+tedge} {vdd} {t_row3} {vdd} {t_row
 varow3 arow3_src 0 pwl(0 0 {t_clock+100*period} 0 {t_clock+100*period+tedge} {vdd})
 
 * A_COL counts 0 to 15 in each read, changing 1.5 clocks before the frame that samples it
-vacol0 acol0_src 0 pulse(0 {vdd} {t_clock+18.5*period} {tedge} {tedge} {4*period-tedge} {8*period})
-vacol1 acol1_src 0 pulse(0 {vdd} {t_clock+22.5*period} {tedge} {tedge} {8*period-tedge} {16*period})
-vacol2 acol2_src 0 pulse(0 {vdd} {t_clock+30.5*period} {tedge} {tedge} {16*period-tedge} {32*period})
-vacol3 acol3_src 0 pulse(0 {vdd} {t_clock+46.5*period} {tedge} {tedge} {32*period-tedge} {64*period})
+vacol0 acol0_src 0 pulse(0 {vdd} {t_clock+10.5*period} {tedge} {tedge} {4*period-tedge} {8*period})
+vacol1 acol1_src 0 pulse(0 {vdd} {t_clock+14.5*period} {tedge} {tedge} {8*period-tedge} {16*period})
+vacol2 acol2_src 0 pulse(0 {vdd} {t_clock+22.5*period} {tedge} {tedge} {16*period-tedge} {32*period})
+vacol3 acol3_src 0 pulse(0 {vdd} {t_clock+38.5*period} {tedge} {tedge} {32*period-tedge} {64*period})
 
 * DIN is 0xC3A5 from before program entry and is cleared 1 ms into the pulse, which the data latches must ignore
 .param din_on={t_din} din_off={t_program+1m}
@@ -100,7 +100,7 @@ vmt_row3 mt_row3 0 {t_row3}
 vmt_read_phase mt_read_phase 0 pwl(0 0 {t_read-10u} 0 {t_read-9u} 1)
 
 .option chgtol=1e-18 abstol=1e-15 klu
-.tran 10n {t_stop} 0 50u uic
+.tran 10n {t_stop} 0 100u uic
 
 .control
 set num_threads=1
@@ -111,11 +111,11 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 * The tight tolerances matter only while charge tunnels, and would stall the clocked read, so they are
-* relaxed to the defaults, with device bypass, once the writes are over.
+* relaxed to the defaults once the writes are over.
 stop when v(mt_read_phase) > 0.5
 run
 delete all
-option chgtol=1e-14 abstol=1e-12 bypass=1
+option chgtol=1e-14 abstol=1e-12
 resume
 
 let t_clock = v(mt_clock)[0]
@@ -124,7 +124,7 @@ let vdd_run = vecmax(v(vdd))
 let half = vdd_run / 2
 
 * BITS READ
-* Row 3 is read at frames 0 to 15 (E16 on), row 9 at frames 32 to 47 (E144 on), both from column 0 up.
+* Row 3 is read at frames 0 to 15 (E8 on), row 9 at frames 32 to 47 (E136 on), both from column 0 up.
 * Edges are found on the vectors, because a time passed through $& keeps only seven digits (100 ns at 100 ms).
 compose written values 1 0 1 0 0 1 0 1 1 1 0 0 0 0 1 1
 compose untouched values 0 1 1 0 1 0 0 1 0 0 1 1 1 1 0 0
@@ -143,8 +143,8 @@ while k lt 32
     let frame = k + 16
     let expected = untouched[k - 16]
   end
-  let t_syn = t_clock + (17 + 4 * frame) * period
-  let t_sample = t_clock + (19 + 4 * frame) * period
+  let t_syn = t_clock + (9 + 4 * frame) * period
+  let t_sample = t_clock + (11 + 4 * frame) * period
   let got = -1
   meas tran got find v(dout) at=$&t_sample
   let bit = got gt half

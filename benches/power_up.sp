@@ -63,7 +63,7 @@ vmt_c mt_c 0 {c_check}
 
 .option abstol=1e-15 klu method=gear
 * Every node starts at 0 with the supplies off, an exact standby point, so no operating point is solved.
-.tran 1u {t_stop} 0 50u uic
+.tran 1u {t_stop} 0 100u uic
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@ macro supply current reading the alternating word of row 5 at 640 kb/s
 
 .param period=390.625n tedge=2n
 .param t_power=1u t_vpp_on=12u
-.param t_read=40u t_clock={t_read+period/2} t_stop={t_clock+82*period}
+.param t_read=40u t_clock={t_read+period/2} t_stop={t_clock+74*period}
 
 * SUPPLIES
 * The macro alone is fed from vdd and vpp. The sequencer's buffers and the DOUT load run from vbuf.
@@ -19,10 +19,10 @@ vclk clk_src 0 pulse(0 {vdd} {t_clock} {tedge} {tedge} {period/2-tedge} {period}
 vrst rst_src 0 pwl(0 {vdd} 10n {vdd} {10n+tedge} 0 30u 0 {30u+tedge} {vdd})
 vmode0 mode0_src 0 pwl(0 0 {t_read} 0 {t_read+tedge} {vdd})
 vrow_high row_high 0 {vdd}
-vacol0 acol0_src 0 pulse(0 {vdd} {t_clock+18.5*period} {tedge} {tedge} {4*period-tedge} {8*period})
-vacol1 acol1_src 0 pulse(0 {vdd} {t_clock+22.5*period} {tedge} {tedge} {8*period-tedge} {16*period})
-vacol2 acol2_src 0 pulse(0 {vdd} {t_clock+30.5*period} {tedge} {tedge} {16*period-tedge} {32*period})
-vacol3 acol3_src 0 pulse(0 {vdd} {t_clock+46.5*period} {tedge} {tedge} {32*period-tedge} {64*period})
+vacol0 acol0_src 0 pulse(0 {vdd} {t_clock+10.5*period} {tedge} {tedge} {4*period-tedge} {8*period})
+vacol1 acol1_src 0 pulse(0 {vdd} {t_clock+14.5*period} {tedge} {tedge} {8*period-tedge} {16*period})
+vacol2 acol2_src 0 pulse(0 {vdd} {t_clock+22.5*period} {tedge} {tedge} {16*period-tedge} {32*period})
+vacol3 acol3_src 0 pulse(0 {vdd} {t_clock+38.5*period} {tedge} {tedge} {32*period-tedge} {64*period})
 
 * host driver impedance, row 5 addressed, DIN low
 rclk clk_src clk 1k
@@ -65,7 +65,7 @@ cdout dout 0 10f
 
 vmt_clock mt_clock 0 {t_clock}
 
-.option klu bypass=1
+.option klu
 .tran 10n {t_stop} 0 50n uic
 
 .control
@@ -76,8 +76,8 @@ let t_clock = v(mt_clock)[0]
 let period = 390.625e-9
 
 * whole frames 2 to 13, well after the settle
-let t_from = t_clock + (16 + 4 * 2) * period
-let t_to = t_clock + (16 + 4 * 14) * period
+let t_from = t_clock + (8 + 4 * 2) * period
+let t_to = t_clock + (8 + 4 * 14) * period
 meas tran q_vdd integ i(vdd) from=$&t_from to=$&t_to
 meas tran q_vpp integ i(vpp) from=$&t_from to=$&t_to
 let idd_vdd_ua = -1e6 * q_vdd / (t_to - t_from)
@@ -89,7 +89,7 @@ let half = vecmax(v(vdd)) / 2
 let ones = 0
 let k = 0
 while k < 16
-  let t_sample = t_clock + (19 + 4 * k) * period
+  let t_sample = t_clock + (11 + 4 * k) * period
   let got = -1
   meas tran got find v(dout) at=$&t_sample
   if got > half

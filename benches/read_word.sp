@@ -117,7 +117,7 @@ cdout dout 0 10f
 vt0 nt0 0 {t0}
 vtc ntc 0 {tc}
 
-.tran 2n {t0+64*tc+50n}
+.tran 2n {t0+64*tc+50n} 0 20n
 
 .control
 set num_threads=1

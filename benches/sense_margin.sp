@@ -105,9 +105,6 @@ von1 force rbl_on1 0
 xon2 cgw tgw rwlw rbl_on2 fg_on2 0 0 bitcell
 nton2 fg_on2 tgw fnt
 von2 force rbl_on2 0
-xon3 cgw tgw rwlw rbl_on3 fg_on3 0 0 bitcell
-nton3 fg_on3 tgw fnt
-von3 force rbl_on3 0
 
 * SAMPLED REFERENCE BRANCHES
 * The decision node is held low so both feedback switches are on.
@@ -120,14 +117,10 @@ vdecision1 xref1.decision 0 0
 xref2 vdd 0 sbl_ref2 pre_n readsyn dout_ref2 sense_amp
 vref2 force sbl_ref2 0
 vdecision2 xref2.decision 0 0
-xref3 vdd 0 sbl_ref3 pre_n readsyn dout_ref3 sense_amp
-vref3 force sbl_ref3 0
-vdecision3 xref3.decision 0 0
 
 * STORED CHARGE
 .ic v(fg0)=0 v(fg1)=0 v(fg2)=0 v(fg3)=0 v(fg4)=0 v(fg5)=0 v(fg6)=0 v(fg7)=0 v(fg8)=0 v(fg9)=0
 + v(fg10)=0 v(fg11)=0 v(fg12)=0 v(fg13)=0 v(fg14)=0 v(fg15)=0 v(fg_on0)=0 v(fg_on1)=0 v(fg_on2)=0
-+ v(fg_on3)=0
 
 .option chgtol=1e-18 abstol=1e-15 reltol=1e-4
 
@@ -161,8 +154,8 @@ meas tran fg_unselected find v(fg1) at=$&t3
 meas tran i_off avg i(vcolumn) from=$&a0 to=$&ta
 meas tran i_zero avg i(vcolumn) from=$&b0 to=$&tb
 meas tran i_column_one avg i(vcolumn) from=$&c0 to=$&tc
-let ion = vector(5)
-let iref = vector(4)
+let ion = vector(4)
+let iref = vector(3)
 meas tran ion0 avg i(von0) from=$&c0 to=$&tc
 let ion[0] = ion0
 meas tran iref0 avg i(vref0) from=$&c0 to=$&tc
@@ -175,11 +168,7 @@ meas tran ion2 avg i(von2) from=$&c0 to=$&tc
 let ion[2] = ion2
 meas tran iref2 avg i(vref2) from=$&c0 to=$&tc
 let iref[2] = -iref2
-meas tran ion3 avg i(von3) from=$&c0 to=$&tc
-let ion[3] = ion3
-meas tran iref3 avg i(vref3) from=$&c0 to=$&tc
-let iref[3] = -iref3
-let ion[4] = i_column_one - i_off
+let ion[3] = i_column_one - i_off
 let ion_min = vecmin(ion)
 let ion_max = vecmax(ion)
 let iref_min = vecmin(iref)

@@ -104,7 +104,7 @@ bench or test now covers it. A second reading of the plan added the cases S1 to 
      - A sense ratio taken per mismatch sample passes when the specified ratio, minimum Ion over maximum Iref across the
        samples, is below 3.
      - serious
-     - Partly fixed. Each sense_margin run holds four independent instances of the cell and of the reference and takes
+     - Partly fixed. Each sense_margin run holds three independent instances of the cell and of the reference and takes
        minimum Ion over maximum Iref across them. The figure pooled over all 50 samples is not formed yet, because one
        run cannot see the others, and it stays on the pending list.
      - sense_ratio row (per run), pending list

@@ -1,8 +1,8 @@
 // Read sequencer that times precharge, ReadSyn and the read word line of every bit.
-`timescale 1ns/1ps
+`timescale 1ns/1ns
 
 module read_sequencer #(
-    parameter int SETTLE_CYCLES = 16  // read entry settle, 6.25 us at 2.56 MHz
+    parameter int SETTLE_CYCLES = 8  // read entry settle, 3.125 us at 2.56 MHz
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -37,7 +37,7 @@ def waveforms(rise_ns, fall_ns, flip=None, stuck=None):
     level = 0
     for k, bit in enumerate(shown):
         frame = k if k < 16 else k + 16
-        t_syn = T_CLOCK + (17 + 4 * frame) * PERIOD
+        t_syn = T_CLOCK + (9 + 4 * frame) * PERIOD
         syn += [(t_syn, 0), (t_syn + 1e-9, VDD), (t_syn + PERIOD, VDD), (t_syn + PERIOD + 1e-9, 0)]
         if bit != level and k != stuck:
             t_out = t_syn + 0.5e-9 + (rise_ns if bit else fall_ns) * 1e-9

@@ -29,7 +29,7 @@ module read_sequencer_tb;
         .pre_n(pre_n[1]), .readsyn(readsyn[1]), .rwl_en(rwl_en[1]), .col(col[1]), .ready(ready[1])
     );
 
-    int settle [2] = '{16, SHORT_SETTLE};
+    int settle [2] = '{8, SHORT_SETTLE};
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -115,7 +115,7 @@ module read_sequencer_tb;
         readsyn_pulses++;
         if (!first_rise_seen) begin
             first_rise_seen = 1'b1;
-            // Entry lands a quarter period before an edge, so the first ReadSyn comes 16 + 1 + 1/4 periods later.
+            // Entry lands a quarter period before an edge, so the first ReadSyn comes settle + 1 + 1/4 periods later.
             if ($realtime - entry_time < (settle[0] + 1) * PERIOD || $realtime - entry_time > (settle[0] + 2) * PERIOD) begin
                 errors++;
                 $display("FAIL first ReadSyn %0.3f ns after read entry", $realtime - entry_time);
@@ -174,7 +174,7 @@ module read_sequencer_tb;
         mode = 2'b01;
         entry_time = $realtime;
         a_col = 4'd3;
-        wait_cycles(16);
+        wait_cycles(settle[0]);
         read_bits(20, 3);
         if (readsyn_pulses != 20) begin
             errors++;
@@ -199,7 +199,7 @@ module read_sequencer_tb;
         first_rise_seen = 1'b0;
         mode = 2'b01;
         entry_time = $realtime;
-        wait_cycles(10);
+        wait_cycles(settle[0] - 2);
         mode = 2'b00;  // short visit, shorter than the settle
         wait_cycles(2);
         if (readsyn_pulses != pulses_before) begin
@@ -209,7 +209,7 @@ module read_sequencer_tb;
         first_rise_seen = 1'b0;
         mode = 2'b01;
         entry_time = $realtime;
-        wait_cycles(16);
+        wait_cycles(settle[0]);
         read_bits(6, 9);
 
         // asynchronous reset in the middle of a frame
@@ -225,7 +225,7 @@ module read_sequencer_tb;
         rst_n = 1'b1;
         first_rise_seen = 1'b0;
         entry_time = $realtime;  // mode is still read, so the settle starts from the reset release
-        wait_cycles(16 + 4 * 3);
+        wait_cycles(settle[0] + 4 * 3);
 
         if (checks < 500) begin
             errors++;

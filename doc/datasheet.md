@@ -31,7 +31,7 @@ Erase and program are decoded directly from MODE, so they need no clock. A write
 2. Return MODE to 00, set DIN, then set MODE = 11 (program) for t_P. Bits where DIN is 0 become 0.
 3. Return MODE to 00. The pulse ends as soon as MODE leaves the write code, with or without the clock.
 
-In read the host runs the clock and sets MODE = 01. The sequencer holds READY low for 16 clock cycles (t_REC), then reads
+In read the host runs the clock and sets MODE = 01. The sequencer holds READY low for 8 clock cycles (t_REC), then reads
 one bit every four cycles: precharge in cycle 0, ReadSyn and the word line in cycle 1, and READY rises when ReadSyn falls.
 A_COL must be stable at the start of cycle 0 and may change in cycles 2 and 3.
 
@@ -39,7 +39,7 @@ A_COL must be stable at the start of cycle 0 and may change in cycles 2 and 3.
 |---|---|---|
 | t_E, erase pulse | 50 ms | cell_window at tt, VPP 5.0 V |
 | t_P, program pulse | 50 ms | cell_window at tt, VPP 5.0 V |
-| t_REC, read entry to first ReadSyn | 16 clock cycles, 6.25 us | the sequencer's settle count |
+| t_REC, read entry to first ReadSyn | 8 clock cycles, 3.125 us | the sequencer's settle count |
 | bit period | 4 clock cycles, 1.5625 us | 640 kb/s |
 | minimum VPP for writes | 5.0 V | at 4.75 V the window falls to 0.52 V (cell_window) |
 
