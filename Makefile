@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all osdi rtl test signoff macro_rw clean
+.PHONY: all osdi rtl test signoff macro_rw plots clean
 
 all: osdi rtl
 
@@ -28,3 +28,6 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+plots: osdi
+	$(PYTHON) doc/plots/plot_cell_window.py

@@ -111,11 +111,11 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 * The tight tolerances matter only while charge tunnels, and would stall the clocked read, so they are
-* relaxed to the defaults once the writes are over.
+* relaxed to the defaults, with device bypass, once the writes are over.
 stop when v(mt_read_phase) > 0.5
 run
 delete all
-option chgtol=1e-14 abstol=1e-12
+option chgtol=1e-14 abstol=1e-12 bypass=1
 resume
 
 let t_clock = v(mt_clock)[0]

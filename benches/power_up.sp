@@ -61,7 +61,7 @@ vmt_a mt_a 0 {a_check}
 vmt_b mt_b 0 {b_check}
 vmt_c mt_c 0 {c_check}
 
-.option abstol=1e-15 klu method=gear
+.option klu method=gear
 * Every node starts at 0 with the supplies off, an exact standby point, so no operating point is solved.
 .tran 1u {t_stop} 0 100u uic
 

@@ -17,6 +17,7 @@ ccol1 a_col1 vss 3f
 ccol0 a_col0 vss 3f
 
 * SEQUENCER RTL
+* The RTL's 10 ns time unit moves its output edges by up to 10 ns against the clock edge that caused them.
 * Ports go in the module's order, inputs first and buses MSB first.
 aseq [clk_d rst_n_d mode1_d mode0_d a_col3_d a_col2_d a_col1_d a_col0_d]
 + [pre_n_d readsyn_d rwl_en_d col3_d col2_d col1_d col0_d ready_d] sequencer_rtl

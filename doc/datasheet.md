@@ -52,6 +52,11 @@ A_COL must be stable at the start of cycle 0 and may change in cycles 2 and 3.
 | window at VPP 4.75 / 5.0 / 5.25 V | 0.52 / 1.10 / 1.91 V | cell_window, tt |
 | inhibit disturb a program pulse at VINH | 0.15 mV | cell_window, tt |
 
+![FG of one cell through an erase and a program pulse](plots/cell_window.png)
+
+The curve is made by `make plots` (doc/plots/plot_cell_window.py, plain ngspice at tt, 27 C). During the pulses FG
+includes the coupling from CG and TG, and the last points show the standby levels after the pulse.
+
 The tunnelling model is Fowler-Nordheim alone. Direct tunnelling through the 4.23 nm oxide below about 3 V is not
 modelled, so the disturb figure and any retention estimate from it are optimistic.
 

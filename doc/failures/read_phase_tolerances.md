@@ -15,3 +15,10 @@ macro_rw keeps the tight tolerances through the write pulses only. It stops at r
 tolerances and resumes. read_current uses the defaults throughout, because nothing tunnels in read. The whole-macro
 benches start with every node at 0 and the supplies off, which is an exact standby point, and ramp VDD then VPP, so no
 operating point is solved. The clock is also stopped in the standby gap between the two reads of macro_rw.
+
+## Later changes
+- The power-up bench failed to converge at ss and at fs while VDD returned after its dip, with the trapezoidal rule and
+  abstol = 1e-15. It now uses Gear integration and the default abstol, and it passed at all five corners.
+- The co-simulated sequencer printed a time-reversal error at fs once device bypass was allowed, because the analog
+  solver rejected a step after the logic had already advanced by more than its 1 ps unit. The RTL now has a 10 ns time
+  unit, so a rejected step of up to 10 ns is accepted, at the cost of up to 10 ns of movement in its output edges.
