@@ -28,11 +28,29 @@ reference is a string of long pMOS with their gates at VSS, so the macro needs n
 
 ## Results
 
-The table lists what has been simulated so far. Every figure is from the schematic (transistors with estimated wire
-loads); nothing is drawn yet, so no figure is extracted. The sign-off command prints the full table in
-`build/signoff/diet_sense/spec/table.md`.
+Every figure is from the schematic (transistors with estimated wire loads). Nothing is drawn yet, so no figure is
+from an extracted layout. The sign-off command writes the full table to `build/signoff/diet_sense/spec/table.md`.
 
-RESULTS_TABLE
+Run: `signoff run signoff/diet_sense.toml` in a fresh clone by `.ci/run`, 2026-12-20, verdict SIGNOFF OPEN, 140 CPU
+minutes. Figures are the worst over the row's corners and samples.
+
+| row | limit | figure | where |
+|---|---|---|---|
+| write_read_tt, bit errors | 0 | 0 | tt |
+| write_read, bit errors | 0 | 0 | all five corners |
+| read_access | at most 300 ns | 363 ns (unmet, pending) | fs; 10.9 to 79.9 ns at the other corners |
+| read_current | at most 1.5 uA | 0.106 uA | tt, 1.8 V, 27 C |
+| sense_ratio | at least 3 | 3.83 | fs, 1.95 V, 0 C, 50 samples |
+| ref_static | at most 10 nA | 3.73 nA | ff, 1.95 V, 70 C |
+| power_up, FG move | at most 10 mV | 3.27 mV | ff |
+| model_access | at most 15 % | not built | |
+| sequencer bench, reset test and flow rows | | not built | |
+| read_1v3 (stretch), bit errors | 0 | 0 | ss, 1.3 V, 0 C, 50 samples |
+| fg_gate_max (project row), Mr gate to source | at most 5.5 V | 5.20 V | ss |
+| power_up_oxide (project row), tunnel oxide above 3 V | at most 1 us | 0 us | all five corners |
+
+The read_access miss at fs comes with a caveat. The sign-off bench runs the clocked read with device bypass to stay
+inside the CPU budget, and the same bench without bypass gave 219 ns at fs in an earlier CI run of this session.
 
 Figures still short of the specification, and every part not built yet, are listed in `signoff/pending`.
 
@@ -45,8 +63,9 @@ pending list.
 
 | command | what it does |
 |---|---|
-| `make macro_rw` | builds the tunnelling model and the sequencer, then erases, programs and reads back one word on the whole macro at tt |
+| `make macro_rw` | builds the tunnelling model and the sequencer, then erases, programs and reads back one word on the whole macro at tt (about 15 CPU minutes) |
 | `make test` | builds the same and runs the project's own tests, as CI does |
+| `make plots` | redraws the datasheet's cell window curve (needs matplotlib) |
 
 `bash .ci/run` is what CI runs: it installs what it uses, builds from source, runs `make test`, then
 `signoff run signoff/diet_sense.toml` whole, and prints `signoff/pending`.

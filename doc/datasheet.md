@@ -62,4 +62,26 @@ modelled, so the disturb figure and any retention estimate from it are optimisti
 
 ## Read figures
 
-DATASHEET_READ_TABLE
+From the CI sign-off run of 2026-12-20 (`signoff run signoff/diet_sense.toml`, schematic).
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| write and read-back bit errors (32 bits, macro_rw) | 0 | 0 | 0 | 0 | 0 |
+| access, ReadSyn 50 % to DOUT 50 % (ns, macro_rw) | 20.9 | 79.9 | 10.9 | 11.0 | 363 |
+| highest Mr gate to source in writes (V, macro_rw) | 4.92 | 5.20 | 4.72 | 4.98 | 4.94 |
+| FG move over supply ramps and a VDD dip (mV, power_up) | 2.34 | 0.45 | 3.27 | 0.12 | 0.18 |
+
+The fs access figure is over the 300 ns limit and is listed as unmet. The bench runs the clocked read with device
+bypass, and the same bench without bypass gave 219 ns at fs.
+
+| figure | value | bench |
+|---|---|---|
+| read supply current, VDD and VPP, alternating word, 640 kb/s | 0.106 uA | read_current, tt |
+| reference current after a '1' resolves | 3.73 nA | ref_static, ff |
+| sense ratio, worst of 50 samples | 3.83 (fs, 1.95 V, 0 C), 5.53 (sf, 1.4 V, 70 C) | sense_margin |
+| read at 1.3 V, bit errors over 50 samples | 0 | read_word, ss, 0 C |
+
+## Not yet characterised
+
+The area is not known until the column and the sense amplifier are drawn. The macro model, the sequencer's sign-off
+bench, reset test and flow are not built yet.
