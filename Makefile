@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all osdi rtl test signoff macro_rw plots clean
+.PHONY: all osdi rtl layout test signoff macro_rw plots clean
 
 all: osdi rtl
 
@@ -16,6 +16,17 @@ rtl: $(BUILD)/rtl/read_sequencer.vvp
 $(BUILD)/rtl/read_sequencer.vvp: rtl/read_sequencer.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# LAYOUT
+# Each script draws one block in Magic from the kit's device generators and writes its .mag and .gds here.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/column.gds $(BUILD)/layout/sense_amp.gds
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	test -s $@
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -62,13 +62,13 @@ rdin1 din1_src din1 1k
 vdin0 din0_src 0 pwl(0 0 10u 0 20u {vdd} 175u {vdd} 175.005u 0 240u 0 240.005u {vdd})
 rdin0 din0_src din0 1k
 
-xhold vdd_h 0 vpp_h mode1 mode0 erase program hold sl power_hold
+xhold vdd_h 0 vpp_h mode1 mode0 erase program hold sl busy_n power_hold
 xcolumn vdd_c 0 vpp_c a_col3 a_col2 a_col1 a_col0 erase program hold
 + din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0
 + tg15 tg14 tg13 tg12 tg11 tg10 tg9 tg8 tg7 tg6 tg5 tg4 tg3 tg2 tg1 tg0
 + csel15 csel14 csel13 csel12 csel11 csel10 csel9 csel8 csel7 csel6 csel5 csel4 csel3 csel2 csel1 csel0
 + cseln15 cseln14 cseln13 cseln12 cseln11 cseln10 cseln9 cseln8 cseln7 cseln6 cseln5 cseln4 cseln3 cseln2 cseln1 cseln0
-+ column_driver
++ busy_n column_driver
 
 * LOADS
 * TG: 16 tunnel capacitors at 0.6 fF plus wire, estimate; select lines: switch gates plus wire, estimate

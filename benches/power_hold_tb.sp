@@ -16,7 +16,7 @@ vmode0 mode0_src 0 pwl(0 0 200u 0 600u {vdd} 700u {vdd} 700.01u 0 1000u 0 1000.0
 rmode1 mode1_src mode1 1k
 rmode0 mode0_src mode0 1k
 
-xhold vdd 0 vpp mode1 mode0 erase program hold sl power_hold
+xhold vdd 0 vpp mode1 mode0 erase program hold sl busy_n power_hold
 
 * LOADS
 * wire estimates: hold reaches 34 reset gates across both drivers, erase and program about 40 gates

@@ -2,7 +2,8 @@ read word: sixteen stored bits of one column read in turn
 .include ../circuits/column.spice
 .include ../circuits/sense_amp.spice
 .param tc=390.625n tr=1n t0=200n
-.param erased=0.99 programmed=-0.11
+* lowest erased and highest programmed levels after ten writes over the corners (cell_window)
+.param erased=0.990 programmed=0.135
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -116,6 +117,8 @@ cdout dout 0 10f
 * TIMES
 vt0 nt0 0 {t0}
 vtc ntc 0 {tc}
+vlevel_erased level_erased 0 {erased}
+vlevel_programmed level_programmed 0 {programmed}
 
 .tran 2n {t0+64*tc+50n} 0 20n
 
@@ -144,7 +147,9 @@ let expected[14] = 0
 let expected[15] = 1
 let bit_errors = 0
 let access = 0
-let previous = 0
+* DOUT holds whatever the latch powered up with until the first read
+meas tran dout_start find v(dout) at=$&t0
+let previous = dout_start > half
 let i = 0
 repeat 16
   let t_read = t0 + (4 * i + 1) * tc
@@ -159,7 +164,7 @@ repeat 16
   if got ne expected[i]
     let bit_errors = bit_errors + 1
   end
-  if expected[i] > 0.5
+  if expected[i] > 0.5 & previous < 0.5
     meas tran t_out when v(dout)=$&half rise=1 td=$&t_half
     let delay = t_out - t_half
     if delay > access
@@ -181,8 +186,10 @@ end
 let t_end = t0 + 64 * tc
 meas tran fg_one_end find v(fg0) at=$&t_end
 meas tran fg_zero_end find v(fg2) at=$&t_end
-let fg_one_drift_mv = 1000 * (fg_one_end - 0.99)
-let fg_zero_drift_mv = 1000 * (fg_zero_end + 0.11)
+let erased_level = v(level_erased)[0]
+let programmed_level = v(level_programmed)[0]
+let fg_one_drift_mv = 1000 * (fg_one_end - erased_level)
+let fg_zero_drift_mv = 1000 * (fg_zero_end - programmed_level)
 let access_ns = 1e9 * access
 print bit_errors access_ns fg_one_drift_mv fg_zero_drift_mv
 .endc

@@ -1,7 +1,7 @@
 reference branch current after a '1' resolves
 .include ../circuits/column.spice
 .include ../circuits/sense_amp.spice
-.param tc=390.625n tr=1n t0=50n
+.param tc=390.625n tr=1n t0=200n
 .param t1={t0+tc} t2={t0+2*tc}
 
 * SUPPLIES
@@ -64,10 +64,12 @@ csbl sbl 0 60f
 cdout dout 0 10f
 
 * STORED DATA
-* Erased level from the cell bench, set in standby. Row 0 is read; the others are erased too, the
-* state that leaks most.
-.ic v(fg0)=0.99 v(fg1)=0.99 v(fg2)=0.99 v(fg3)=0.99 v(fg4)=0.99 v(fg5)=0.99 v(fg6)=0.99 v(fg7)=0.99
-+ v(fg8)=0.99 v(fg9)=0.99 v(fg10)=0.99 v(fg11)=0.99 v(fg12)=0.99 v(fg13)=0.99 v(fg14)=0.99 v(fg15)=0.99
+* Lowest erased level after ten writes over the corners (cell_window), set in standby. Row 0 is read; the others
+* are erased too, the state that leaks most.
+.param erased=0.990
+.ic v(fg0)={erased} v(fg1)={erased} v(fg2)={erased} v(fg3)={erased} v(fg4)={erased} v(fg5)={erased} v(fg6)={erased}
++ v(fg7)={erased} v(fg8)={erased} v(fg9)={erased} v(fg10)={erased} v(fg11)={erased} v(fg12)={erased} v(fg13)={erased}
++ v(fg14)={erased} v(fg15)={erased}
 
 * TIMES
 vt1 nt1 0 {t1}
@@ -90,10 +92,10 @@ if dout_before > half
   echo "DOUT was not cleared before the read"
   quit 1
 end
-let t_from = t_dout + 100n
-let t_to = t_dout + 200n
-if t_to > t_fall - 10n
-  echo "window ends after readsyn falls"
+let t_from = t_dout + 50n
+let t_to = t_fall - 20n
+if t_to - t_from < 50n
+  echo "DOUT rose too late to leave a 50 ns window before ReadSyn falls"
   quit 1
 end
 meas tran isupply avg i(vsa) from=$&t_from to=$&t_to

@@ -38,10 +38,10 @@ ven en_src 0 pwl(0 0 260u 0 260.002u {vdd} 260.392u {vdd} 260.394u 0 261.562u 0 
 + 341.332u 0)
 ren en_src rwl_en 1k
 
-xhold vdd_h 0 vpp_h mode1 mode0 erase program hold sl power_hold
+xhold vdd_h 0 vpp_h mode1 mode0 erase program hold sl busy_n power_hold
 xrow vdd_r 0 vpp_r a_row3 a_row2 a_row1 a_row0 erase program hold rwl_en
 + cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cg15
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 row_driver
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 busy_n row_driver
 
 * LOADS
 * CG: 16 cells at 8.7 fF plus wire, estimate; RWL: 16 cells at 1 fF plus wire, estimate

@@ -1,200 +1,224 @@
-sense margin: cell currents against the reference after the datasheet pulses
+sense margin cells: 64 cells of each state written and read as the macro does
 .include ../circuits/column.spice
+.include ../circuits/tunnel_column.spice
 .include ../circuits/sense_amp.spice
-.model fnt fn_tunnel area=0.063e-12
 .param te=50m tp=50m tr=2u vinh={vpp/2}
 .param t1=100u t2={t1+te+200u} t3={t2+tp+200u}
-.param ta={t3+3u} tb={ta+3u} tc={tb+3u}
+.param tleak=3u tphase=1u trow={t3+tleak} tstop={trow+16*tphase}
+
+
+* Previous state of each cell before the write: the '1' cells were '0' and the '0' cells were '1' through ten
+* rewrites (cell_window at tt). The erase and the program converge to within 1 mV of the same level from either
+* state, so the previous state is set by .ic rather than written.
+.param fg_prior_one=-0.5 fg_prior_zero=1.28
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
 
-* WRITE PULSES
-* Erase every cell, then program row 0 to '0'. The sampled '1' cells are program-inhibited at
-* VINH during that pulse, like the '1' bits of a written row.
-vtgw etgw 0 pwl(0 0 {t1} 0 {t1+tr} {vpp} {t1+te} {vpp} {t1+te+tr} 0 {t2} 0 {t2+tr} {vinh} {t2+tp} {vinh} {t2+tp+tr} 0)
-vtgc etgc 0 pwl(0 0 {t1} 0 {t1+tr} {vpp} {t1+te} {vpp} {t1+te+tr} 0)
-vcgp ecgp 0 pwl(0 0 {t2} 0 {t2+tr} {vpp} {t2+tp} {vpp} {t2+tp+tr} 0)
-rtgw etgw tgw 1k
-rtgc etgc tgc 1k
-rcgw ecgp cgw 1k
-rcg0 ecgp cg0 1k
-rcg1 low cg1 1k
-rcg2 low cg2 1k
-rcg3 low cg3 1k
-rcg4 low cg4 1k
-rcg5 low cg5 1k
-rcg6 low cg6 1k
-rcg7 low cg7 1k
-rcg8 low cg8 1k
-rcg9 low cg9 1k
-rcg10 low cg10 1k
-rcg11 low cg11 1k
-rcg12 low cg12 1k
-rcg13 low cg13 1k
-rcg14 low cg14 1k
-rcg15 low cg15 1k
-
-* READ CONTROLS
-* Phase A (t3 to ta) leaves every row off, phase B reads row 0, phase C reads row 1.
-vrwl erwl 0 pwl(0 0 {t3} 0 {t3+10n} {vdd})
-vrwl0 erwl0 0 pwl(0 0 {ta} 0 {ta+10n} {vdd} {tb} {vdd} {tb+10n} 0)
-vrwl1 erwl1 0 pwl(0 0 {tb} 0 {tb+10n} {vdd})
-rrwl erwl rwlw 1k
-rrwl0 erwl0 rwl0 1k
-rrwl1 erwl1 rwl1 1k
-rrwl2 low rwl2 1k
-rrwl3 low rwl3 1k
-rrwl4 low rwl4 1k
-rrwl5 low rwl5 1k
-rrwl6 low rwl6 1k
-rrwl7 low rwl7 1k
-rrwl8 low rwl8 1k
-rrwl9 low rwl9 1k
-rrwl10 low rwl10 1k
-rrwl11 low rwl11 1k
-rrwl12 low rwl12 1k
-rrwl13 low rwl13 1k
-rrwl14 low rwl14 1k
-rrwl15 low rwl15 1k
-rreadsyn erwl readsyn 1k
-rtripread low readsyn_off 1k
-rpre high pre_n 1k
-rcsel high csel 1k
-rcseln low cseln 1k
-
 * TRIP POINT
-* The decision inverter of one sense amplifier is closed on itself, with its branch off.
+* The decision inverter of one sense amplifier closed on itself, with its branch off, sets the bitline voltage at
+* which every current is taken.
 xtrip vdd 0 trip pre_n readsyn_off trip_dout sense_amp
 vtripshort trip xtrip.decision 0
 eforce force 0 trip 0 1
 
-* COLUMN
-* Row 0 is the selected '0' cell, rows 1 to 15 are erased and unselected.
-xcolumn vdd 0 0 tgc csel cseln sbl cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cg15
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ fg0 fg1 fg2 fg3 fg4 fg5 fg6 fg7 fg8 fg9 fg10 fg11 fg12 fg13 fg14 fg15 column
-nt0 fg0 tgc fnt
-nt1 fg1 tgc fnt
-nt2 fg2 tgc fnt
-nt3 fg3 tgc fnt
-nt4 fg4 tgc fnt
-nt5 fg5 tgc fnt
-nt6 fg6 tgc fnt
-nt7 fg7 tgc fnt
-nt8 fg8 tgc fnt
-nt9 fg9 tgc fnt
-nt10 fg10 tgc fnt
-nt11 fg11 tgc fnt
-nt12 fg12 tgc fnt
-nt13 fg13 tgc fnt
-nt14 fg14 tgc fnt
-nt15 fg15 tgc fnt
-vcolumn force sbl 0
 
-* SAMPLED '1' CELLS
-* Separate instances, so each draws its own mismatch.
-xon0 cgw tgw rwlw rbl_on0 fg_on0 0 0 bitcell
-nton0 fg_on0 tgw fnt
-von0 force rbl_on0 0
-xon1 cgw tgw rwlw rbl_on1 fg_on1 0 0 bitcell
-nton1 fg_on1 tgw fnt
-von1 force rbl_on1 0
-xon2 cgw tgw rwlw rbl_on2 fg_on2 0 0 bitcell
-nton2 fg_on2 tgw fnt
-von2 force rbl_on2 0
+* WRITE
+* Four columns are written '1' and four '0', every row at once, under the selected row's conditions in the macro.
+* Erase: CG at VSS, TG at VPP, SL at VSS. Program: CG at VPP, TG at VSS for '0' and at VINH for '1', SL at VDD from
+* before CG rises until after it falls.
+vcg ecg 0 pwl(0 0 {t2} 0 {t2+tr} {vpp} {t2+tp} {vpp} {t2+tp+tr} 0)
+vtg_one etg_one 0 pwl(0 0 {t1} 0 {t1+tr} {vpp} {t1+te} {vpp} {t1+te+tr} 0 {t2} 0 {t2+tr} {vinh} {t2+tp} {vinh} {t2+tp+tr} 0)
+vtg_zero etg_zero 0 pwl(0 0 {t1} 0 {t1+tr} {vpp} {t1+te} {vpp} {t1+te+tr} 0)
+vsl esl 0 pwl(0 0 {t2-5u} 0 {t2-5u+tr} {vdd} {t2+tp+10u} {vdd} {t2+tp+10u+tr} 0)
+rcg ecg cg 1k
+rtg_one etg_one tg_one 1k
+rtg_zero etg_zero tg_zero 1k
+rsl esl sl 1k
 
-* SAMPLED REFERENCE BRANCHES
-* The decision node is held low so both feedback switches are on.
-xref0 vdd 0 sbl_ref0 pre_n readsyn dout_ref0 sense_amp
-vref0 force sbl_ref0 0
-vdecision0 xref0.decision 0 0
-xref1 vdd 0 sbl_ref1 pre_n readsyn dout_ref1 sense_amp
-vref1 force sbl_ref1 0
-vdecision1 xref1.decision 0 0
-xref2 vdd 0 sbl_ref2 pre_n readsyn dout_ref2 sense_amp
-vref2 force sbl_ref2 0
-vdecision2 xref2.decision 0 0
+* READ
+* Every word line off for tleak (unselected leakage of each column), then rows 0 to 15 in turn.
+vrwl0 erwl0 0 pwl(0 0 {trow+0*tphase} 0 {trow+0*tphase+10n} {vdd} {trow+1*tphase-100n} {vdd} {trow+1*tphase-90n} 0)
+rrwl0 erwl0 rwl0 1k
+vrwl1 erwl1 0 pwl(0 0 {trow+1*tphase} 0 {trow+1*tphase+10n} {vdd} {trow+2*tphase-100n} {vdd} {trow+2*tphase-90n} 0)
+rrwl1 erwl1 rwl1 1k
+vrwl2 erwl2 0 pwl(0 0 {trow+2*tphase} 0 {trow+2*tphase+10n} {vdd} {trow+3*tphase-100n} {vdd} {trow+3*tphase-90n} 0)
+rrwl2 erwl2 rwl2 1k
+vrwl3 erwl3 0 pwl(0 0 {trow+3*tphase} 0 {trow+3*tphase+10n} {vdd} {trow+4*tphase-100n} {vdd} {trow+4*tphase-90n} 0)
+rrwl3 erwl3 rwl3 1k
+vrwl4 erwl4 0 pwl(0 0 {trow+4*tphase} 0 {trow+4*tphase+10n} {vdd} {trow+5*tphase-100n} {vdd} {trow+5*tphase-90n} 0)
+rrwl4 erwl4 rwl4 1k
+vrwl5 erwl5 0 pwl(0 0 {trow+5*tphase} 0 {trow+5*tphase+10n} {vdd} {trow+6*tphase-100n} {vdd} {trow+6*tphase-90n} 0)
+rrwl5 erwl5 rwl5 1k
+vrwl6 erwl6 0 pwl(0 0 {trow+6*tphase} 0 {trow+6*tphase+10n} {vdd} {trow+7*tphase-100n} {vdd} {trow+7*tphase-90n} 0)
+rrwl6 erwl6 rwl6 1k
+vrwl7 erwl7 0 pwl(0 0 {trow+7*tphase} 0 {trow+7*tphase+10n} {vdd} {trow+8*tphase-100n} {vdd} {trow+8*tphase-90n} 0)
+rrwl7 erwl7 rwl7 1k
+vrwl8 erwl8 0 pwl(0 0 {trow+8*tphase} 0 {trow+8*tphase+10n} {vdd} {trow+9*tphase-100n} {vdd} {trow+9*tphase-90n} 0)
+rrwl8 erwl8 rwl8 1k
+vrwl9 erwl9 0 pwl(0 0 {trow+9*tphase} 0 {trow+9*tphase+10n} {vdd} {trow+10*tphase-100n} {vdd} {trow+10*tphase-90n} 0)
+rrwl9 erwl9 rwl9 1k
+vrwl10 erwl10 0 pwl(0 0 {trow+10*tphase} 0 {trow+10*tphase+10n} {vdd} {trow+11*tphase-100n} {vdd} {trow+11*tphase-90n} 0)
+rrwl10 erwl10 rwl10 1k
+vrwl11 erwl11 0 pwl(0 0 {trow+11*tphase} 0 {trow+11*tphase+10n} {vdd} {trow+12*tphase-100n} {vdd} {trow+12*tphase-90n} 0)
+rrwl11 erwl11 rwl11 1k
+vrwl12 erwl12 0 pwl(0 0 {trow+12*tphase} 0 {trow+12*tphase+10n} {vdd} {trow+13*tphase-100n} {vdd} {trow+13*tphase-90n} 0)
+rrwl12 erwl12 rwl12 1k
+vrwl13 erwl13 0 pwl(0 0 {trow+13*tphase} 0 {trow+13*tphase+10n} {vdd} {trow+14*tphase-100n} {vdd} {trow+14*tphase-90n} 0)
+rrwl13 erwl13 rwl13 1k
+vrwl14 erwl14 0 pwl(0 0 {trow+14*tphase} 0 {trow+14*tphase+10n} {vdd} {trow+15*tphase-100n} {vdd} {trow+15*tphase-90n} 0)
+rrwl14 erwl14 rwl14 1k
+vrwl15 erwl15 0 pwl(0 0 {trow+15*tphase} 0 {trow+15*tphase+10n} {vdd} {trow+16*tphase-100n} {vdd} {trow+16*tphase-90n} 0)
+rrwl15 erwl15 rwl15 1k
+
+rcsel high csel 1k
+rcseln low cseln 1k
+rtripread low readsyn_off 1k
+rpre high pre_n 1k
+
+* COLUMNS
+xone0 vdd 0 sl tg_one csel cseln sbl_one0 cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 tunnel_column
+vone0 force sbl_one0 0
+xone1 vdd 0 sl tg_one csel cseln sbl_one1 cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 tunnel_column
+vone1 force sbl_one1 0
+xone2 vdd 0 sl tg_one csel cseln sbl_one2 cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 tunnel_column
+vone2 force sbl_one2 0
+xone3 vdd 0 sl tg_one csel cseln sbl_one3 cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 tunnel_column
+vone3 force sbl_one3 0
+xzero0 vdd 0 sl tg_zero csel cseln sbl_zero0 cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 tunnel_column
+vzero0 force sbl_zero0 0
+xzero1 vdd 0 sl tg_zero csel cseln sbl_zero1 cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 tunnel_column
+vzero1 force sbl_zero1 0
+xzero2 vdd 0 sl tg_zero csel cseln sbl_zero2 cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 tunnel_column
+vzero2 force sbl_zero2 0
+xzero3 vdd 0 sl tg_zero csel cseln sbl_zero3 cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg cg
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 tunnel_column
+vzero3 force sbl_zero3 0
 
 * STORED CHARGE
-.ic v(fg0)=0 v(fg1)=0 v(fg2)=0 v(fg3)=0 v(fg4)=0 v(fg5)=0 v(fg6)=0 v(fg7)=0 v(fg8)=0 v(fg9)=0
-+ v(fg10)=0 v(fg11)=0 v(fg12)=0 v(fg13)=0 v(fg14)=0 v(fg15)=0 v(fg_on0)=0 v(fg_on1)=0 v(fg_on2)=0
-
-.option chgtol=1e-18 abstol=1e-15 reltol=1e-4
+.ic v(xone0.fg0)={fg_prior_one} v(xone0.fg1)={fg_prior_one} v(xone0.fg2)={fg_prior_one} v(xone0.fg3)={fg_prior_one} v(xone0.fg4)={fg_prior_one} v(xone0.fg5)={fg_prior_one} v(xone0.fg6)={fg_prior_one} v(xone0.fg7)={fg_prior_one}
+.ic v(xone0.fg8)={fg_prior_one} v(xone0.fg9)={fg_prior_one} v(xone0.fg10)={fg_prior_one} v(xone0.fg11)={fg_prior_one} v(xone0.fg12)={fg_prior_one} v(xone0.fg13)={fg_prior_one} v(xone0.fg14)={fg_prior_one} v(xone0.fg15)={fg_prior_one}
+.ic v(xone1.fg0)={fg_prior_one} v(xone1.fg1)={fg_prior_one} v(xone1.fg2)={fg_prior_one} v(xone1.fg3)={fg_prior_one} v(xone1.fg4)={fg_prior_one} v(xone1.fg5)={fg_prior_one} v(xone1.fg6)={fg_prior_one} v(xone1.fg7)={fg_prior_one}
+.ic v(xone1.fg8)={fg_prior_one} v(xone1.fg9)={fg_prior_one} v(xone1.fg10)={fg_prior_one} v(xone1.fg11)={fg_prior_one} v(xone1.fg12)={fg_prior_one} v(xone1.fg13)={fg_prior_one} v(xone1.fg14)={fg_prior_one} v(xone1.fg15)={fg_prior_one}
+.ic v(xone2.fg0)={fg_prior_one} v(xone2.fg1)={fg_prior_one} v(xone2.fg2)={fg_prior_one} v(xone2.fg3)={fg_prior_one} v(xone2.fg4)={fg_prior_one} v(xone2.fg5)={fg_prior_one} v(xone2.fg6)={fg_prior_one} v(xone2.fg7)={fg_prior_one}
+.ic v(xone2.fg8)={fg_prior_one} v(xone2.fg9)={fg_prior_one} v(xone2.fg10)={fg_prior_one} v(xone2.fg11)={fg_prior_one} v(xone2.fg12)={fg_prior_one} v(xone2.fg13)={fg_prior_one} v(xone2.fg14)={fg_prior_one} v(xone2.fg15)={fg_prior_one}
+.ic v(xone3.fg0)={fg_prior_one} v(xone3.fg1)={fg_prior_one} v(xone3.fg2)={fg_prior_one} v(xone3.fg3)={fg_prior_one} v(xone3.fg4)={fg_prior_one} v(xone3.fg5)={fg_prior_one} v(xone3.fg6)={fg_prior_one} v(xone3.fg7)={fg_prior_one}
+.ic v(xone3.fg8)={fg_prior_one} v(xone3.fg9)={fg_prior_one} v(xone3.fg10)={fg_prior_one} v(xone3.fg11)={fg_prior_one} v(xone3.fg12)={fg_prior_one} v(xone3.fg13)={fg_prior_one} v(xone3.fg14)={fg_prior_one} v(xone3.fg15)={fg_prior_one}
+.ic v(xzero0.fg0)={fg_prior_zero} v(xzero0.fg1)={fg_prior_zero} v(xzero0.fg2)={fg_prior_zero} v(xzero0.fg3)={fg_prior_zero} v(xzero0.fg4)={fg_prior_zero} v(xzero0.fg5)={fg_prior_zero} v(xzero0.fg6)={fg_prior_zero} v(xzero0.fg7)={fg_prior_zero}
+.ic v(xzero0.fg8)={fg_prior_zero} v(xzero0.fg9)={fg_prior_zero} v(xzero0.fg10)={fg_prior_zero} v(xzero0.fg11)={fg_prior_zero} v(xzero0.fg12)={fg_prior_zero} v(xzero0.fg13)={fg_prior_zero} v(xzero0.fg14)={fg_prior_zero} v(xzero0.fg15)={fg_prior_zero}
+.ic v(xzero1.fg0)={fg_prior_zero} v(xzero1.fg1)={fg_prior_zero} v(xzero1.fg2)={fg_prior_zero} v(xzero1.fg3)={fg_prior_zero} v(xzero1.fg4)={fg_prior_zero} v(xzero1.fg5)={fg_prior_zero} v(xzero1.fg6)={fg_prior_zero} v(xzero1.fg7)={fg_prior_zero}
+.ic v(xzero1.fg8)={fg_prior_zero} v(xzero1.fg9)={fg_prior_zero} v(xzero1.fg10)={fg_prior_zero} v(xzero1.fg11)={fg_prior_zero} v(xzero1.fg12)={fg_prior_zero} v(xzero1.fg13)={fg_prior_zero} v(xzero1.fg14)={fg_prior_zero} v(xzero1.fg15)={fg_prior_zero}
+.ic v(xzero2.fg0)={fg_prior_zero} v(xzero2.fg1)={fg_prior_zero} v(xzero2.fg2)={fg_prior_zero} v(xzero2.fg3)={fg_prior_zero} v(xzero2.fg4)={fg_prior_zero} v(xzero2.fg5)={fg_prior_zero} v(xzero2.fg6)={fg_prior_zero} v(xzero2.fg7)={fg_prior_zero}
+.ic v(xzero2.fg8)={fg_prior_zero} v(xzero2.fg9)={fg_prior_zero} v(xzero2.fg10)={fg_prior_zero} v(xzero2.fg11)={fg_prior_zero} v(xzero2.fg12)={fg_prior_zero} v(xzero2.fg13)={fg_prior_zero} v(xzero2.fg14)={fg_prior_zero} v(xzero2.fg15)={fg_prior_zero}
+.ic v(xzero3.fg0)={fg_prior_zero} v(xzero3.fg1)={fg_prior_zero} v(xzero3.fg2)={fg_prior_zero} v(xzero3.fg3)={fg_prior_zero} v(xzero3.fg4)={fg_prior_zero} v(xzero3.fg5)={fg_prior_zero} v(xzero3.fg6)={fg_prior_zero} v(xzero3.fg7)={fg_prior_zero}
+.ic v(xzero3.fg8)={fg_prior_zero} v(xzero3.fg9)={fg_prior_zero} v(xzero3.fg10)={fg_prior_zero} v(xzero3.fg11)={fg_prior_zero} v(xzero3.fg12)={fg_prior_zero} v(xzero3.fg13)={fg_prior_zero} v(xzero3.fg14)={fg_prior_zero} v(xzero3.fg15)={fg_prior_zero}
 
 * MEASUREMENT TIMES
 vt3 nt3 0 {t3}
-vta nta 0 {ta}
-vtb ntb 0 {tb}
-vtc ntc 0 {tc}
-* forces time points in the read phases, which the write pulses would otherwise step over
-vgrid grid 0 pwl(0 0 {t3} 0 {t3+100n} 1 {t3+200n} 0 {t3+300n} 1 {t3+400n} 0 {t3+500n} 1 {t3+600n} 0 {t3+700n} 1 {t3+800n} 0 {t3+900n} 1 {t3+1000n} 0 {t3+1100n} 1 {t3+1200n} 0 {t3+1300n} 1 {t3+1400n} 0 {t3+1500n} 1 {t3+1600n} 0 {t3+1700n} 1 {t3+1800n} 0 {t3+1900n} 1 {t3+2000n} 0 {t3+2100n} 1 {t3+2200n} 0 {t3+2300n} 1 {t3+2400n} 0 {t3+2500n} 1 {t3+2600n} 0 {t3+2700n} 1 {t3+2800n} 0 {t3+2900n} 1 {t3+3000n} 0 {t3+3100n} 1 {t3+3200n} 0 {t3+3300n} 1 {t3+3400n} 0 {t3+3500n} 1 {t3+3600n} 0 {t3+3700n} 1 {t3+3800n} 0 {t3+3900n} 1 {t3+4000n} 0 {t3+4100n} 1 {t3+4200n} 0 {t3+4300n} 1 {t3+4400n} 0 {t3+4500n} 1 {t3+4600n} 0 {t3+4700n} 1 {t3+4800n} 0 {t3+4900n} 1 {t3+5000n} 0 {t3+5100n} 1 {t3+5200n} 0 {t3+5300n} 1 {t3+5400n} 0 {t3+5500n} 1 {t3+5600n} 0 {t3+5700n} 1 {t3+5800n} 0 {t3+5900n} 1 {t3+6000n} 0 {t3+6100n} 1 {t3+6200n} 0 {t3+6300n} 1 {t3+6400n} 0 {t3+6500n} 1 {t3+6600n} 0 {t3+6700n} 1 {t3+6800n} 0 {t3+6900n} 1 {t3+7000n} 0 {t3+7100n} 1 {t3+7200n} 0 {t3+7300n} 1 {t3+7400n} 0 {t3+7500n} 1 {t3+7600n} 0 {t3+7700n} 1 {t3+7800n} 0 {t3+7900n} 1 {t3+8000n} 0 {t3+8100n} 1 {t3+8200n} 0 {t3+8300n} 1 {t3+8400n} 0 {t3+8500n} 1 {t3+8600n} 0 {t3+8700n} 1 {t3+8800n} 0 {t3+8900n} 1 {t3+9000n} 0)
+vtrow ntrow 0 {trow}
+vtphase ntphase 0 {tphase}
+* forces a time point every 100 ns in the read, which the step grown over the write pulses would skip
+vgrid grid 0 pulse(0 1 {t3} 1n 1n 99n 200n)
 rgrid grid 0 1meg
 
-.tran 1u {tc+100n} 0 500u
+* The stored charge is a few fC and the late tunnelling current under 1 pA, so charge and current tolerances are
+* tighter than the defaults.
+.option chgtol=1e-17 abstol=1e-14 reltol=1e-4 method=gear
+.tran 1u {tstop} 0 500u
 
 .control
 set num_threads=1
+
 run
 let t3 = v(nt3)[0]
-let ta = v(nta)[0]
-let tb = v(ntb)[0]
-let tc = v(ntc)[0]
-let a0 = ta - 1u
-let b0 = tb - 1u
-let c0 = tc - 1u
-meas tran trip_v avg v(trip) from=$&c0 to=$&tc
-meas tran fg_one find v(fg_on0) at=$&t3
-meas tran fg_one_end find v(fg_on0) at=$&tc
-meas tran fg_zero find v(fg0) at=$&t3
-meas tran fg_zero_end find v(fg0) at=$&tc
-meas tran fg_unselected find v(fg1) at=$&t3
-meas tran i_off avg i(vcolumn) from=$&a0 to=$&ta
-meas tran i_zero avg i(vcolumn) from=$&b0 to=$&tb
-meas tran i_column_one avg i(vcolumn) from=$&c0 to=$&tc
-let ion = vector(4)
-let iref = vector(3)
-meas tran ion0 avg i(von0) from=$&c0 to=$&tc
-let ion[0] = ion0
-meas tran iref0 avg i(vref0) from=$&c0 to=$&tc
-let iref[0] = -iref0
-meas tran ion1 avg i(von1) from=$&c0 to=$&tc
-let ion[1] = ion1
-meas tran iref1 avg i(vref1) from=$&c0 to=$&tc
-let iref[1] = -iref1
-meas tran ion2 avg i(von2) from=$&c0 to=$&tc
-let ion[2] = ion2
-meas tran iref2 avg i(vref2) from=$&c0 to=$&tc
-let iref[2] = -iref2
-let ion[3] = i_column_one - i_off
-let ion_min = vecmin(ion)
-let ion_max = vecmax(ion)
-let iref_min = vecmin(iref)
-let iref_max = vecmax(iref)
-let leak = i_off
-let i0 = i_zero - i_off
-let leak_total = i_zero
+let trow = v(ntrow)[0]
+let tphase = v(ntphase)[0]
+let t_end = trow + 16 * tphase
+
+* CURRENTS
+* Each is the average over the last 400 ns of its phase, taken on the vectors because a time passed through $&
+* keeps only seven digits (100 ns at 100 ms).
+let ion = vector(64)
+let izero = vector(64)
+let leak = vector(4)
+let window = (time ge (trow - 1u)) * (time le trow)
+let width = integ(window)
+foreach c 0 1 2 3
+  let charge = integ(window * i(vone$c))
+  let leak[$c] = charge[length(charge) - 1] / width[length(width) - 1]
+end
+let r = 0
+while r < 16
+  let window = (time ge (trow + (r + 1) * tphase - 500n)) * (time le (trow + (r + 1) * tphase - 100n))
+  let width = integ(window)
+  if width[length(width) - 1] <= 0
+    echo "no time point in the window of row $&r"
+    quit 1
+  end
+  foreach c 0 1 2 3
+    let charge = integ(window * i(vone$c))
+    let ion[4 * r + $c] = charge[length(charge) - 1] / width[length(width) - 1]
+    let charge = integ(window * i(vzero$c))
+    let izero[4 * r + $c] = charge[length(charge) - 1] / width[length(width) - 1]
+  end
+  let r = r + 1
+end
+
+* LEAKAGE AND ION
+* The leakage that a '0' read must beat is that of a whole column of erased cells with no row selected (16 cells,
+* one more than the 15 unselected of a read) plus the largest selected '0' cell. The reference pool run forms the
+* ratios from these figures.
+if vecmin(ion) <= 0
+  echo "a cell current was not measured"
+  quit 1
+end
+let leak_total = vecmax(leak) + vecmax(izero)
 if leak_total <= 0
   echo "leakage not resolved"
   quit 1
 end
-let ratio_on = ion_min / iref_max
-let ratio_off = iref_min / leak_total
-let sense_ratio = ratio_on
-if ratio_off < ratio_on
-  let sense_ratio = ratio_off
+let ion_na = 1e9 * vecmin(ion)
+let ion_max_na = 1e9 * vecmax(ion)
+let leak_column_pa = 1e12 * vecmax(leak)
+let zero_cell_pa = 1e12 * vecmax(izero)
+let leak_total_pa = 1e12 * leak_total
+let trip_v = v(trip)[length(v(trip)) - 1]
+print ion_na ion_max_na leak_column_pa zero_cell_pa leak_total_pa trip_v
+
+* STORED LEVELS
+* The written levels at read entry and their drift over the read, over every cell
+let fg_one_min = 10
+let fg_zero_max = -10
+let drift_max_mv = 0
+foreach c 0 1 2 3
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran fg_a find v(xone{$c}.fg{$row}) at=$&t3
+    meas tran fg_b find v(xone{$c}.fg{$row}) at=$&t_end
+    if fg_a < fg_one_min
+      let fg_one_min = fg_a
+    end
+    if abs(fg_b - fg_a) > drift_max_mv / 1000
+      let drift_max_mv = 1000 * abs(fg_b - fg_a)
+    end
+    meas tran fg_a find v(xzero{$c}.fg{$row}) at=$&t3
+    meas tran fg_b find v(xzero{$c}.fg{$row}) at=$&t_end
+    if fg_a > fg_zero_max
+      let fg_zero_max = fg_a
+    end
+    if abs(fg_b - fg_a) > drift_max_mv / 1000
+      let drift_max_mv = 1000 * abs(fg_b - fg_a)
+    end
+  end
 end
-let ion_na = 1e9 * ion_min
-let ion_max_na = 1e9 * ion_max
-let iref_na = 1e9 * iref_max
-let iref_min_na = 1e9 * iref_min
-let leak_pa = 1e12 * leak
-let i0_pa = 1e12 * i0
-let fg_one_drift_mv = 1000 * (fg_one_end - fg_one)
-let fg_zero_drift_mv = 1000 * (fg_zero_end - fg_zero)
-print sense_ratio ratio_on ratio_off ion_na ion_max_na iref_na iref_min_na leak_pa i0_pa trip_v
-print fg_one fg_zero fg_unselected fg_one_drift_mv fg_zero_drift_mv
+print fg_one_min fg_zero_max drift_max_mv
 .endc
 .end

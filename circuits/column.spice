@@ -27,39 +27,4 @@ x15 cg15 tg rwl15 rbl fg15 sl vss bitcell
 xseln rbl csel sbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xselp rbl cseln sbl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* WIRE ESTIMATES
-crbl rbl vss 15f
-ctg tg vss 10f
-ccg0 cg0 vss 2f
-ccg1 cg1 vss 2f
-ccg2 cg2 vss 2f
-ccg3 cg3 vss 2f
-ccg4 cg4 vss 2f
-ccg5 cg5 vss 2f
-ccg6 cg6 vss 2f
-ccg7 cg7 vss 2f
-ccg8 cg8 vss 2f
-ccg9 cg9 vss 2f
-ccg10 cg10 vss 2f
-ccg11 cg11 vss 2f
-ccg12 cg12 vss 2f
-ccg13 cg13 vss 2f
-ccg14 cg14 vss 2f
-ccg15 cg15 vss 2f
-crwl0 rwl0 vss 2f
-crwl1 rwl1 vss 2f
-crwl2 rwl2 vss 2f
-crwl3 rwl3 vss 2f
-crwl4 rwl4 vss 2f
-crwl5 rwl5 vss 2f
-crwl6 rwl6 vss 2f
-crwl7 rwl7 vss 2f
-crwl8 rwl8 vss 2f
-crwl9 rwl9 vss 2f
-crwl10 rwl10 vss 2f
-crwl11 rwl11 vss 2f
-crwl12 rwl12 vss 2f
-crwl13 rwl13 vss 2f
-crwl14 rwl14 vss 2f
-crwl15 rwl15 vss 2f
 .ends column

@@ -1,6 +1,6 @@
-.subckt column_driver vdd vss vpp a_col3 a_col2 a_col1 a_col0 erase program hold din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 tg15 tg14 tg13 tg12 tg11 tg10 tg9 tg8 tg7 tg6 tg5 tg4 tg3 tg2 tg1 tg0 csel15 csel14 csel13 csel12 csel11 csel10 csel9 csel8 csel7 csel6 csel5 csel4 csel3 csel2 csel1 csel0 cseln15 cseln14 cseln13 cseln12 cseln11 cseln10 cseln9 cseln8 cseln7 cseln6 cseln5 cseln4 cseln3 cseln2 cseln1 cseln0
+.subckt column_driver vdd vss vpp a_col3 a_col2 a_col1 a_col0 erase program hold din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 tg15 tg14 tg13 tg12 tg11 tg10 tg9 tg8 tg7 tg6 tg5 tg4 tg3 tg2 tg1 tg0 csel15 csel14 csel13 csel12 csel11 csel10 csel9 csel8 csel7 csel6 csel5 csel4 csel3 csel2 csel1 csel0 cseln15 cseln14 cseln13 cseln12 cseln11 cseln10 cseln9 cseln8 cseln7 cseln6 cseln5 cseln4 cseln3 cseln2 cseln1 cseln0 busy_n
 
-.subckt column_driver_slice vdd vss vpp rail pa pb erase program program_n idle hold din tg csel cseln
+.subckt column_driver_slice vdd vss vpp rail pa pb erase program program_n idle hold din tg csel cseln busy_n
 
 * COLUMN SELECT
 xselect_p0 cseln pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
@@ -44,6 +44,7 @@ xshift_reset shift_high hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 a
 xtg_p tg shift_low rail vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 60 fF to VINH in well under 1 us despite body effect
 xtg_n tg shift_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, 60 fF to 0 in tens of ns
 xtg_idle tg idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds TG with VPP off, gate at VDD level
+xtg_busy busy_n tg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls busy_n low while TG is above about 1 V, thick for its VPP-level gate
 .ends column_driver_slice
 
 * ADDRESS PREDECODE
@@ -139,20 +140,20 @@ xvinh_d4 vinh_4 vinh_4 vinh_3 vinh_3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=
 xvinh_enable vinh_4 program_buf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, drops under 20 mV so VINH stays at VPP/2
 
 * COLUMNS
-xcolumn0 vdd vss vpp rail pa0 pb0 erase_buf program_buf program_n idle hold din0 tg0 csel0 cseln0 column_driver_slice
-xcolumn1 vdd vss vpp rail pa1 pb0 erase_buf program_buf program_n idle hold din1 tg1 csel1 cseln1 column_driver_slice
-xcolumn2 vdd vss vpp rail pa2 pb0 erase_buf program_buf program_n idle hold din2 tg2 csel2 cseln2 column_driver_slice
-xcolumn3 vdd vss vpp rail pa3 pb0 erase_buf program_buf program_n idle hold din3 tg3 csel3 cseln3 column_driver_slice
-xcolumn4 vdd vss vpp rail pa0 pb1 erase_buf program_buf program_n idle hold din4 tg4 csel4 cseln4 column_driver_slice
-xcolumn5 vdd vss vpp rail pa1 pb1 erase_buf program_buf program_n idle hold din5 tg5 csel5 cseln5 column_driver_slice
-xcolumn6 vdd vss vpp rail pa2 pb1 erase_buf program_buf program_n idle hold din6 tg6 csel6 cseln6 column_driver_slice
-xcolumn7 vdd vss vpp rail pa3 pb1 erase_buf program_buf program_n idle hold din7 tg7 csel7 cseln7 column_driver_slice
-xcolumn8 vdd vss vpp rail pa0 pb2 erase_buf program_buf program_n idle hold din8 tg8 csel8 cseln8 column_driver_slice
-xcolumn9 vdd vss vpp rail pa1 pb2 erase_buf program_buf program_n idle hold din9 tg9 csel9 cseln9 column_driver_slice
-xcolumn10 vdd vss vpp rail pa2 pb2 erase_buf program_buf program_n idle hold din10 tg10 csel10 cseln10 column_driver_slice
-xcolumn11 vdd vss vpp rail pa3 pb2 erase_buf program_buf program_n idle hold din11 tg11 csel11 cseln11 column_driver_slice
-xcolumn12 vdd vss vpp rail pa0 pb3 erase_buf program_buf program_n idle hold din12 tg12 csel12 cseln12 column_driver_slice
-xcolumn13 vdd vss vpp rail pa1 pb3 erase_buf program_buf program_n idle hold din13 tg13 csel13 cseln13 column_driver_slice
-xcolumn14 vdd vss vpp rail pa2 pb3 erase_buf program_buf program_n idle hold din14 tg14 csel14 cseln14 column_driver_slice
-xcolumn15 vdd vss vpp rail pa3 pb3 erase_buf program_buf program_n idle hold din15 tg15 csel15 cseln15 column_driver_slice
+xcolumn0 vdd vss vpp rail pa0 pb0 erase_buf program_buf program_n idle hold din0 tg0 csel0 cseln0 busy_n column_driver_slice
+xcolumn1 vdd vss vpp rail pa1 pb0 erase_buf program_buf program_n idle hold din1 tg1 csel1 cseln1 busy_n column_driver_slice
+xcolumn2 vdd vss vpp rail pa2 pb0 erase_buf program_buf program_n idle hold din2 tg2 csel2 cseln2 busy_n column_driver_slice
+xcolumn3 vdd vss vpp rail pa3 pb0 erase_buf program_buf program_n idle hold din3 tg3 csel3 cseln3 busy_n column_driver_slice
+xcolumn4 vdd vss vpp rail pa0 pb1 erase_buf program_buf program_n idle hold din4 tg4 csel4 cseln4 busy_n column_driver_slice
+xcolumn5 vdd vss vpp rail pa1 pb1 erase_buf program_buf program_n idle hold din5 tg5 csel5 cseln5 busy_n column_driver_slice
+xcolumn6 vdd vss vpp rail pa2 pb1 erase_buf program_buf program_n idle hold din6 tg6 csel6 cseln6 busy_n column_driver_slice
+xcolumn7 vdd vss vpp rail pa3 pb1 erase_buf program_buf program_n idle hold din7 tg7 csel7 cseln7 busy_n column_driver_slice
+xcolumn8 vdd vss vpp rail pa0 pb2 erase_buf program_buf program_n idle hold din8 tg8 csel8 cseln8 busy_n column_driver_slice
+xcolumn9 vdd vss vpp rail pa1 pb2 erase_buf program_buf program_n idle hold din9 tg9 csel9 cseln9 busy_n column_driver_slice
+xcolumn10 vdd vss vpp rail pa2 pb2 erase_buf program_buf program_n idle hold din10 tg10 csel10 cseln10 busy_n column_driver_slice
+xcolumn11 vdd vss vpp rail pa3 pb2 erase_buf program_buf program_n idle hold din11 tg11 csel11 cseln11 busy_n column_driver_slice
+xcolumn12 vdd vss vpp rail pa0 pb3 erase_buf program_buf program_n idle hold din12 tg12 csel12 cseln12 busy_n column_driver_slice
+xcolumn13 vdd vss vpp rail pa1 pb3 erase_buf program_buf program_n idle hold din13 tg13 csel13 cseln13 busy_n column_driver_slice
+xcolumn14 vdd vss vpp rail pa2 pb3 erase_buf program_buf program_n idle hold din14 tg14 csel14 cseln14 busy_n column_driver_slice
+xcolumn15 vdd vss vpp rail pa3 pb3 erase_buf program_buf program_n idle hold din15 tg15 csel15 cseln15 busy_n column_driver_slice
 .ends column_driver

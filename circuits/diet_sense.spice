@@ -1,52 +1,26 @@
 * diet-sense macro: 16x16 array with its tunnelling devices, drivers and sense amplifier
 .include bitcell.spice
 .include column.spice
+.include tunnel_column.spice
 .include row_driver.spice
 .include column_driver.spice
 .include sense_amp.spice
 .include power_hold.spice
-
-* Tunnelling is a bench model, so it is attached here and never drawn
-.model fnt fn_tunnel area=0.063e-12
-
-.subckt tunnel_column vdd vss sl tg csel cseln sbl
-+ cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cg15
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-xcolumn vdd vss sl tg csel cseln sbl
-+ cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cg15
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ fg0 fg1 fg2 fg3 fg4 fg5 fg6 fg7 fg8 fg9 fg10 fg11 fg12 fg13 fg14 fg15 column
-ntunnel0 fg0 tg fnt
-ntunnel1 fg1 tg fnt
-ntunnel2 fg2 tg fnt
-ntunnel3 fg3 tg fnt
-ntunnel4 fg4 tg fnt
-ntunnel5 fg5 tg fnt
-ntunnel6 fg6 tg fnt
-ntunnel7 fg7 tg fnt
-ntunnel8 fg8 tg fnt
-ntunnel9 fg9 tg fnt
-ntunnel10 fg10 tg fnt
-ntunnel11 fg11 tg fnt
-ntunnel12 fg12 tg fnt
-ntunnel13 fg13 tg fnt
-ntunnel14 fg14 tg fnt
-ntunnel15 fg15 tg fnt
-.ends tunnel_column
 
 .subckt diet_sense vdd vss vpp mode1 mode0 a_row3 a_row2 a_row1 a_row0 col3 col2 col1 col0
 + din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0
 + pre_n readsyn rwl_en dout
 
 * CONTROL
-xhold vdd vss vpp mode1 mode0 erase program hold sl power_hold
-* wire estimate: SL mesh across the array
+xhold vdd vss vpp mode1 mode0 erase program hold sl busy_n power_hold
+* wire estimates: SL mesh across the array, busy_n along the row and column drivers
 csl_wire sl vss 300f
+cbusy_wire busy_n vss 30f
 
 * ROWS
 xrows vdd vss vpp a_row3 a_row2 a_row1 a_row0 erase program hold rwl_en
 + cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cg15
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 row_driver
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 busy_n row_driver
 
 * COLUMNS
 xcolumns vdd vss vpp col3 col2 col1 col0 erase program hold
@@ -54,7 +28,7 @@ xcolumns vdd vss vpp col3 col2 col1 col0 erase program hold
 + tg15 tg14 tg13 tg12 tg11 tg10 tg9 tg8 tg7 tg6 tg5 tg4 tg3 tg2 tg1 tg0
 + csel15 csel14 csel13 csel12 csel11 csel10 csel9 csel8 csel7 csel6 csel5 csel4 csel3 csel2 csel1 csel0
 + cseln15 cseln14 cseln13 cseln12 cseln11 cseln10 cseln9 cseln8 cseln7 cseln6 cseln5 cseln4 cseln3 cseln2 cseln1 cseln0
-+ column_driver
++ busy_n column_driver
 
 * ARRAY
 xc0 vdd vss sl tg0 csel0 cseln0 sbl

@@ -1,4 +1,4 @@
-.subckt power_hold vdd vss vpp mode1 mode0 erase program hold sl
+.subckt power_hold vdd vss vpp mode1 mode0 erase program hold sl busy_n
 
 * VDD SENSE STRING
 * Four diodes and a pMOS gated by VDD share VPP - VDD, so each device sits near 0.64 V and the
@@ -51,23 +51,39 @@ xer_nc er2 good vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 xer_p erase erase_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives both drivers
 xer_n erase erase_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives both drivers
 
-* program = mode1 & mode0 & good
+* program = mode1 & mode0 & good, and SL up
 xpr_pa program_n mode1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
 xpr_pb program_n mode0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
 xpr_pc program_n good vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
 xpr_na program_n mode1 pr1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ three in series
 xpr_nb pr1 mode0 pr2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ three in series
 xpr_nc pr2 good vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ three in series
-xpr_p program program_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives both drivers
-xpr_n program program_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives both drivers
+xpr_p program_raw program_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives the SL control
+xpr_n program_raw program_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives the SL control
+
+* The drivers see program only once SL is up, because a CG that rises ahead of SL puts an erased bit's whole FG
+* across Mr's gate oxide. The SL sense trips near 0.7 VDD.
+xsl_sense_p sl_low sl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ strong, with the long nMOS it skews the trip high
+xsl_sense_n sl_low sl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, weak
+xgo_pa program_1 program_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, drives both drivers
+xgo_pb program sl_low program_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, drives both drivers
+xgo_na program program_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives both drivers
+xgo_nb program sl_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives both drivers
 
 * SOURCE LINE
-* SL lifts every Mr source to VDD in erase and program, so a high FG never puts more than FG - VDD across
-* Mr's gate oxide. Between writes it is the cells' read ground.
-xidle_pa idle_1 erase vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
-xidle_pb idle program idle_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
-xidle_na idle erase vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xidle_nb idle program vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+* SL lifts every Mr source to VDD in program, so the erased bits of the selected row never put more than FG - VDD
+* across Mr's gate oxide, and it stays up after program until every CG and TG is back near VSS (busy_n high).
+* SL stays at VSS in erase, because its coupling onto FG would lower the erased level by about 50 mV.
+* Between writes it is the cells' read ground.
+xbusy_pu busy_n vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA, only while a word line or bitline is high
+xheld_pa held_1 busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
+xheld_pb held erase held_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
+xheld_na held busy_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xheld_nb held erase vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xidle_pa idle_1 held vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
+xidle_pb idle program_raw idle_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
+xidle_na idle held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xidle_nb idle program_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xsl_p sl idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ charges about 1 pF of SL in well under 1 us
 xsl_n sl idle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 mV at the largest read current, 7 uA at ff
 .ends power_hold

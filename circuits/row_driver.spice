@@ -1,6 +1,6 @@
-.subckt row_driver vdd vss vpp a_row3 a_row2 a_row1 a_row0 erase program hold rwl_en cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cg15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
+.subckt row_driver vdd vss vpp a_row3 a_row2 a_row1 a_row0 erase program hold rwl_en cg0 cg1 cg2 cg3 cg4 cg5 cg6 cg7 cg8 cg9 cg10 cg11 cg12 cg13 cg14 cg15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 busy_n
 
-.subckt row_driver_slice vdd vss vpp rail pa pb write erase erase_n idle hold rwl_en cg rwl
+.subckt row_driver_slice vdd vss vpp rail pa pb write erase erase_n idle hold rwl_en cg rwl busy_n
 
 * DECODE
 xsel_p0 sel_n pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
@@ -35,6 +35,7 @@ xshift_reset shift_high hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 a
 xcg_p cg shift_low rail vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 200 fF to VCGI in well under 1 us
 xcg_n cg shift_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, 200 fF to 0 in under 100 ns
 xcg_idle cg idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds CG with VPP off, gate at VDD level
+xcg_busy busy_n cg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls busy_n low while CG is above about 1 V, thick for its VPP-level gate
 
 * RWL DRIVER
 xrwl_p0 rwl_n pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
@@ -124,9 +125,11 @@ xprogram_inv_p program_n program vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 a
 xprogram_inv_n program_n program vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * VCGI RAIL
-* In erase the rail sits one diode below VPP, with the bleed setting the diode current.
+* In erase the rail sits two diodes below VPP, with the bleed setting the diode current, so an erased bit that has
+* crept over many rewrites keeps Mr's gate under 5.5 V on the inhibited rows at VPP 5.25 V.
 * In program the switch ties it to VPP. Otherwise it floats near VPP and draws nothing.
-xrail_diode rail rail vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide, keeps the drop under 1 V at ss
+xrail_diode1 rail_mid rail_mid vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide, keeps each drop under 1 V at ss
+xrail_diode2 rail rail rail_mid rail_mid sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as rail_diode1, in its own well
 xrail_bleed1 rail erase rail_bleed vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ two long devices, about 0.4 uA at 1.8 V, only in erase
 xrail_bleed2 rail_bleed erase vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as rail_bleed1
 xrail_switch rail switch_low vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, 3 pF of CG to VPP in well under 1 us
@@ -137,20 +140,20 @@ xswitch_pb switch_high switch_low vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=
 xswitch_reset switch_high hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hold opens the switch, gate at VPP level
 
 * ROWS
-xrow0 vdd vss vpp rail pa0 pb0 write erase_buf erase_n idle hold rwl_en cg0 rwl0 row_driver_slice
-xrow1 vdd vss vpp rail pa1 pb0 write erase_buf erase_n idle hold rwl_en cg1 rwl1 row_driver_slice
-xrow2 vdd vss vpp rail pa2 pb0 write erase_buf erase_n idle hold rwl_en cg2 rwl2 row_driver_slice
-xrow3 vdd vss vpp rail pa3 pb0 write erase_buf erase_n idle hold rwl_en cg3 rwl3 row_driver_slice
-xrow4 vdd vss vpp rail pa0 pb1 write erase_buf erase_n idle hold rwl_en cg4 rwl4 row_driver_slice
-xrow5 vdd vss vpp rail pa1 pb1 write erase_buf erase_n idle hold rwl_en cg5 rwl5 row_driver_slice
-xrow6 vdd vss vpp rail pa2 pb1 write erase_buf erase_n idle hold rwl_en cg6 rwl6 row_driver_slice
-xrow7 vdd vss vpp rail pa3 pb1 write erase_buf erase_n idle hold rwl_en cg7 rwl7 row_driver_slice
-xrow8 vdd vss vpp rail pa0 pb2 write erase_buf erase_n idle hold rwl_en cg8 rwl8 row_driver_slice
-xrow9 vdd vss vpp rail pa1 pb2 write erase_buf erase_n idle hold rwl_en cg9 rwl9 row_driver_slice
-xrow10 vdd vss vpp rail pa2 pb2 write erase_buf erase_n idle hold rwl_en cg10 rwl10 row_driver_slice
-xrow11 vdd vss vpp rail pa3 pb2 write erase_buf erase_n idle hold rwl_en cg11 rwl11 row_driver_slice
-xrow12 vdd vss vpp rail pa0 pb3 write erase_buf erase_n idle hold rwl_en cg12 rwl12 row_driver_slice
-xrow13 vdd vss vpp rail pa1 pb3 write erase_buf erase_n idle hold rwl_en cg13 rwl13 row_driver_slice
-xrow14 vdd vss vpp rail pa2 pb3 write erase_buf erase_n idle hold rwl_en cg14 rwl14 row_driver_slice
-xrow15 vdd vss vpp rail pa3 pb3 write erase_buf erase_n idle hold rwl_en cg15 rwl15 row_driver_slice
+xrow0 vdd vss vpp rail pa0 pb0 write erase_buf erase_n idle hold rwl_en cg0 rwl0 busy_n row_driver_slice
+xrow1 vdd vss vpp rail pa1 pb0 write erase_buf erase_n idle hold rwl_en cg1 rwl1 busy_n row_driver_slice
+xrow2 vdd vss vpp rail pa2 pb0 write erase_buf erase_n idle hold rwl_en cg2 rwl2 busy_n row_driver_slice
+xrow3 vdd vss vpp rail pa3 pb0 write erase_buf erase_n idle hold rwl_en cg3 rwl3 busy_n row_driver_slice
+xrow4 vdd vss vpp rail pa0 pb1 write erase_buf erase_n idle hold rwl_en cg4 rwl4 busy_n row_driver_slice
+xrow5 vdd vss vpp rail pa1 pb1 write erase_buf erase_n idle hold rwl_en cg5 rwl5 busy_n row_driver_slice
+xrow6 vdd vss vpp rail pa2 pb1 write erase_buf erase_n idle hold rwl_en cg6 rwl6 busy_n row_driver_slice
+xrow7 vdd vss vpp rail pa3 pb1 write erase_buf erase_n idle hold rwl_en cg7 rwl7 busy_n row_driver_slice
+xrow8 vdd vss vpp rail pa0 pb2 write erase_buf erase_n idle hold rwl_en cg8 rwl8 busy_n row_driver_slice
+xrow9 vdd vss vpp rail pa1 pb2 write erase_buf erase_n idle hold rwl_en cg9 rwl9 busy_n row_driver_slice
+xrow10 vdd vss vpp rail pa2 pb2 write erase_buf erase_n idle hold rwl_en cg10 rwl10 busy_n row_driver_slice
+xrow11 vdd vss vpp rail pa3 pb2 write erase_buf erase_n idle hold rwl_en cg11 rwl11 busy_n row_driver_slice
+xrow12 vdd vss vpp rail pa0 pb3 write erase_buf erase_n idle hold rwl_en cg12 rwl12 busy_n row_driver_slice
+xrow13 vdd vss vpp rail pa1 pb3 write erase_buf erase_n idle hold rwl_en cg13 rwl13 busy_n row_driver_slice
+xrow14 vdd vss vpp rail pa2 pb3 write erase_buf erase_n idle hold rwl_en cg14 rwl14 busy_n row_driver_slice
+xrow15 vdd vss vpp rail pa3 pb3 write erase_buf erase_n idle hold rwl_en cg15 rwl15 busy_n row_driver_slice
 .ends row_driver

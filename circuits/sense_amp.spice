@@ -10,7 +10,9 @@ xclamp clamp_top vdd sbl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as
 * Three long thick-oxide pMOS with their gates at VSS. A thin-oxide string at minimum width gives about
 * 280 nA at fs, 1.95 V, over half the weakest cell current. Each device is L=45, simulated as three
 * L=15 segments because the kit's model bins stop at L=20.
-* Short switches at both ends cut the string off, so its channel charge is kept between reads.
+* Short switches at both ends cut the string off after a '1', so its channel charge is kept between reads.
+* The string feeds SBL through the clamp, so a run of '0' reads cannot pump SBL above the clamp level and every
+* read starts from the same bitline voltage.
 xread ref_a readsyn_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xfeedback ref_b decision ref_a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xstring1a ref_1 vss ref_b vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -22,7 +24,7 @@ xstring2c ref_6 vss ref_5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=15 ad=0.12 a
 xstring3a ref_7 vss ref_6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xstring3b ref_8 vss ref_7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xstring3c ref_e vss ref_8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xfeedback_low sbl decision ref_e vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xfeedback_low clamp_top decision ref_e vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * DECISION
 * long, limits the crowbar current while SBL sits at the clamp

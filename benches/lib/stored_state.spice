@@ -1,6 +1,7 @@
 * Stored charge of the whole array in standby, CG, TG and SL at 0 and the supplies settled
-* Levels left by the datasheet pulses at tt, from the cell window bench
-.param fg_erased=0.99 fg_programmed=-0.11
+* Levels left by the datasheet pulses at VPP 5.0 V after ten writes of every data history (cell_window), worst over the
+* five corners: the lowest erased level (ff) and the highest programmed level (ss, where SL is lifted by only 1.4 V)
+.param fg_erased=0.990 fg_programmed=0.135
 
 * row 0 0xffff
 .ic v(xdut.xc0.fg0)={fg_erased} v(xdut.xc1.fg0)={fg_erased} v(xdut.xc2.fg0)={fg_erased} v(xdut.xc3.fg0)={fg_erased} v(xdut.xc4.fg0)={fg_erased} v(xdut.xc5.fg0)={fg_erased} v(xdut.xc6.fg0)={fg_erased} v(xdut.xc7.fg0)={fg_erased}
