@@ -42,3 +42,14 @@ clean:
 
 plots: osdi
 	$(PYTHON) doc/plots/plot_cell_window.py
+
+# CROSSINGS
+# The shortest bench of each block at the crossings of the process, supply and temperature ranges. It stays out
+# of test and CI, runs two simulations at a time and fails while any crossing misses a row. Only the rows are
+# run, because the library names the whole-macro bench, whose crossings are run on their own.
+CROSSINGS_JOBS ?= 2
+
+.PHONY: crossings
+
+crossings: osdi layout
+	signoff run signoff/crossings/crossings.toml --only spec -j $(CROSSINGS_JOBS) --out $(BUILD)/crossings

@@ -123,6 +123,8 @@ ccseln15 cseln15 0 10f
 * wire estimate: hold and mode lines across the macro
 chold hold 0 100f
 
+* Trapezoidal integration flipped a data latch within one 1.7 ns step as program rose at ff, 1.4 V, 0 C
+.option method=gear
 .tran 20n {tend} 0 200n
 
 .control

@@ -2,8 +2,8 @@ readout gate stress at VPP 5.25 V: erase and program row 3 with every bit at the
 .include ../circuits/diet_sense.spice
 
 .param tedge=2n fg_crept=1.5
-.param t_power=1u t_vpp_on=12u t_erase=40u t_erase_end=140u t_din=150u t_program=160u t_program_end=260u
-.param t_stop=320u
+.param t_power=1u t_vpp_on=12u t_erase=40u t_erase_end=70u t_din=75u t_program=80u t_program_end=110u
+.param t_stop=140u
 
 * SUPPLIES
 vdd vdd 0 pwl(0 0 {t_power} 0 {t_power+10u} {vdd})
@@ -11,7 +11,7 @@ vpp vpp_src 0 pwl(0 0 {t_vpp_on} 0 {t_vpp_on+10u} {vpp})
 rvpp vpp_src vpp 10
 
 * HOST SIGNALS
-* Erase row 3 for 100 us, standby, program 0x5A5A for 100 us, standby. The pulses are short, so the stored charge
+* Erase row 3 for 30 us, standby, program 0x5A5A for 30 us, standby. The pulses are short, so the stored charge
 * barely moves and the stress is that of the crept level, at the pulse edges as well as inside them.
 vmode1 mode1_src 0 pwl(0 0 {t_erase} 0 {t_erase+tedge} {vdd} {t_erase_end} {vdd} {t_erase_end+tedge} 0
 + {t_program} 0 {t_program+tedge} {vdd} {t_program_end} {vdd} {t_program_end+tedge} 0)

@@ -100,7 +100,9 @@ meas tran cg5_erase find v(cg5) at=95u
 meas tran cg0_erase find v(cg0) at=95u
 meas tran vcgi find v(xrow.rail) at=95u
 meas tran vpp_now find v(vpp_r) at=95u
-meas tran t_erase_on trig v(mode1) val=0.5 rise=1 targ v(cg5) val=3.8 td=49u rise=1
+* The inhibit rail sits two diode drops below VPP, so the edge is taken at 90 % of its level.
+let inhibit_edge = 0.9 * vcgi
+meas tran t_erase_on trig v(mode1) val=0.5 rise=1 targ v(cg5) val=$&inhibit_edge td=49u rise=1
 meas tran t_erase_off trig v(mode1) val=0.5 fall=1 targ v(cg5) val=0.1 td=99u fall=1
 meas tran cg3_erase_max max v(cg3) from=50u to=100u
 

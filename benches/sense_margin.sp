@@ -150,11 +150,14 @@ let t_end = trow + 16 * tphase
 let ion = vector(64)
 let izero = vector(64)
 let leak = vector(4)
+let leak_zero = vector(4)
 let window = (time ge (trow - 1u)) * (time le trow)
 let width = integ(window)
 foreach c 0 1 2 3
   let charge = integ(window * i(vone$c))
   let leak[$c] = charge[length(charge) - 1] / width[length(width) - 1]
+  let charge = integ(window * i(vzero$c))
+  let leak_zero[$c] = charge[length(charge) - 1] / width[length(width) - 1]
 end
 let r = 0
 while r < 16
@@ -168,20 +171,25 @@ while r < 16
     let charge = integ(window * i(vone$c))
     let ion[4 * r + $c] = charge[length(charge) - 1] / width[length(width) - 1]
     let charge = integ(window * i(vzero$c))
-    let izero[4 * r + $c] = charge[length(charge) - 1] / width[length(width) - 1]
+    let izero[4 * r + $c] = charge[length(charge) - 1] / width[length(width) - 1] - 15 / 16 * leak_zero[$c]
   end
   let r = r + 1
 end
 
 * LEAKAGE AND ION
-* The leakage that a '0' read must beat is that of a whole column of erased cells with no row selected (16 cells,
-* one more than the 15 unselected of a read) plus the largest selected '0' cell. The reference pool run forms the
-* ratios from these figures.
+* The leakage that a '0' read must beat is that of 15 unselected erased cells, taken as 15/16 of the largest erased
+* column with no row selected, plus the largest selected '0' cell, taken as its column's current less 15/16 of that
+* column's current with no row selected. A selected '0' cell often draws less than it leaked unselected, so that
+* difference is counted as zero, never as a credit. The reference pool run forms the ratios from these figures.
 if vecmin(ion) <= 0
   echo "a cell current was not measured"
   quit 1
 end
-let leak_total = vecmax(leak) + vecmax(izero)
+let zero_cell = vecmax(izero)
+if zero_cell < 0
+  let zero_cell = 0
+end
+let leak_total = 15 / 16 * vecmax(leak) + zero_cell
 if leak_total <= 0
   echo "leakage not resolved"
   quit 1
@@ -189,9 +197,10 @@ end
 let ion_na = 1e9 * vecmin(ion)
 let ion_max_na = 1e9 * vecmax(ion)
 let leak_column_pa = 1e12 * vecmax(leak)
-let zero_cell_pa = 1e12 * vecmax(izero)
+let zero_cell_pa = 1e12 * zero_cell
 let leak_total_pa = 1e12 * leak_total
-let trip_v = v(trip)[length(v(trip)) - 1]
+* the operating point at the start, which the reference pool run finds again
+let trip_v = v(trip)[0]
 print ion_na ion_max_na leak_column_pa zero_cell_pa leak_total_pa trip_v
 
 * STORED LEVELS

@@ -40,14 +40,14 @@ def current_source(name, node, leak, per_row):
     return f"i{name} 0 {node} pwl({text})\nv{name} {node} 0 0\n"
 
 
-def cells_deck(one, zero, leak):
+def cells_deck(one, zero, leak, leak_zero=(0.0, 0.0, 0.0, 0.0)):
     block = CELLS.read_text()
     start = block.index("* CURRENTS")
     end = block.index("print ion_na ion_max_na leak_column_pa zero_cell_pa leak_total_pa trip_v")
     measurement = block[start:end] + "print ion_na ion_max_na leak_column_pa zero_cell_pa leak_total_pa trip_v"
     sources = "".join(current_source(f"one{c}", f"n_one{c}", leak[c], [one[r][c] for r in range(16)])
                       for c in range(4))
-    sources += "".join(current_source(f"zero{c}", f"n_zero{c}", 0.0, [zero[r][c] for r in range(16)])
+    sources += "".join(current_source(f"zero{c}", f"n_zero{c}", leak_zero[c], [zero[r][c] for r in range(16)])
                        for c in range(4))
     return f"""synthetic cell currents
 {sources}
@@ -81,8 +81,24 @@ def test_cell_currents_known_answer(tmp_path):
     assert figures["ion_na"] == pytest.approx(250, rel=0.01)
     assert figures["leak_column_pa"] == pytest.approx(12, rel=0.01)
     assert figures["zero_cell_pa"] == pytest.approx(60, rel=0.02)
-    assert figures["leak_total_pa"] == pytest.approx(72, rel=0.02)
+    assert figures["leak_total_pa"] == pytest.approx(15 / 16 * 12 + 60, rel=0.02)
     assert figures["trip_v"] == pytest.approx(0.8)
+
+
+def test_selected_zero_cell_excludes_its_column(tmp_path):
+    # every '0' column draws 32 pA with no row selected, so a selected cell adds 60 - 30 pA over 15/16 of that
+    zero = grid(60e-12)
+    code, out, figures = ngspice(tmp_path, cells_deck(grid(400e-9), zero, [10e-12] * 4, leak_zero=[32e-12] * 4))
+    assert code == 0, out
+    assert figures["zero_cell_pa"] == pytest.approx(max(max(row) for row in zero) * 1e12 - 30, rel=0.02)
+
+
+def test_selected_zero_cell_is_never_a_credit(tmp_path):
+    # 48 pA unselected against 20 pA selected would subtract 25 pA, so only the erased column counts
+    code, out, figures = ngspice(tmp_path, cells_deck(grid(400e-9), grid(20e-12), [16e-12] * 4, leak_zero=[48e-12] * 4))
+    assert code == 0, out
+    assert figures["zero_cell_pa"] == 0
+    assert figures["leak_total_pa"] == pytest.approx(15, rel=0.02)
 
 
 def test_weakest_cell_found_in_the_last_row(tmp_path):

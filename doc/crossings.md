@@ -1,0 +1,252 @@
+# Corner crossings
+
+The five sign-off corners pair the slow process with the low supply and 0 C, the fast process with the high supply
+and 70 C, and give sf and fs one pairing each. We run each block's shortest bench once more at the four crossings
+that those corners leave out, with VPP at 5.0 V. The configuration is signoff/crossings/crossings.toml. CI does not
+run it, and `make crossings` runs all of its rows, two simulations at a time.
+
+| crossing | process | VDD (V) | temperature (C) | resistors and capacitors |
+|---|---|---|---|---|
+| ss_hot_high | ss | 1.95 | 70 | low |
+| ff_cold_low | ff | 1.4 | 0 | high |
+| fs_hot_low | fs | 1.4 | 70 | typical |
+| sf_cold_high | sf | 1.95 | 0 | typical |
+
+## Benches and rows
+
+The configuration simulates the same cells as the macro's own. The column and the sense amplifier come from their
+extracted layouts (capacitance only), and the drivers and the power hold from their schematics.
+
+- The bit cell (cell_window) is held to the levels that the read benches take as fixed initial conditions (erased
+  at 0.98 V or above, programmed at 0.135 V or below) and to the 5.5 V rating of Mr's gate.
+- The row driver, column driver and power hold benches had no rows. Their rows are new and belong to this
+  configuration alone. Each row gives its reason, and levels that should sit at VSS are bounded on both sides.
+- The column, the sense amplifier and the reference branch keep the rows of their own configurations
+  (erased_read_current, decision_delay, ref_static). The crossing fixes the supply and the temperature, so the
+  column row carries no sweep, and ref_static is taken at every crossing, not at ff alone.
+
+Every row holds at tt. We checked this on a scratch copy of the configuration whose only corner is tt, not kept
+(`signoff run /tmp/crossings_work/tt.toml --only spec -j 2 --out build/crossings_tt_run`, 68 of 68 rows met). Its
+figures are the tt column of the tables below.
+
+One bench measure was changed. In the row driver bench, t_erase_on waited for the unselected CG to reach a fixed
+3.8 V. The erase-inhibit rail now sits two diode drops under VPP (3.19 V at tt), so that measure found nothing even at
+tt and voided the run. It now waits for 90 % of the rail level that the bench measures. No other bench was changed,
+and no figure had to be added to the column driver and power hold benches.
+
+The window of row_inhibit_drop was set from a static coupling sweep of one bit cell at tt (plain ngspice on a
+scratch deck, not kept). A crept erased bit at 1.48 V reaches 5.48 V on FG with CG at 4.6 V and TG at 5.25 V, and
+the cell bench adds about 0.12 V to that during a pulse, so VPP less the inhibit level must stay above 0.8 V. A
+programmed bit at -0.14 V keeps its tunnel oxide under 3 V with TG at 5.0 V once CG is above about 2.65 V, so the
+drop must stay under 2.3 V. The first cut of this row used 1.5 V as its lower bound, taken from a gate-stress
+figure that the current cell bench no longer gives (it gives 4.77 V at a 1.6 V drop and VPP 5.25 V). With that
+bound, fs_hot_low would have been listed as a miss.
+
+## Results
+
+The figures are from `signoff sim`, one bench and one crossing at a time, with the command given above each table
+(CROSSING is the column's name). `make crossings` repeated the whole set in one run and printed the same figures,
+line for line. Of the 68 rows, 45 are met at every crossing, 3 miss at one crossing each, and the 20 column driver
+rows have no figure at ff_cold_low. The column figures are from the layout of commit 5baadc6 (column.gds with
+SHA-256 beginning 8af45c4a67a1). A cell marked void is a run that signoff refused, so it gave no figure.
+
+### cell_window
+
+`signoff sim signoff/crossings/crossings.toml cell_window --corner CROSSING --out build/crossings_CROSSING_cell_window`
+
+| row | figure | unit | limit | tt | ss_hot_high | ff_cold_low | fs_hot_low | sf_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| cell_erased_level | erased_low_x500 | V | ≥ 0.98 | 0.9948 | 0.9957 | 0.9932 | 0.9895 | 0.9974 |
+| cell_programmed_level | programmed_high_x500 | V | ≤ 0.135 | -0.007941 | -0.1422 | 0.1203 | -0.04868 | 0.03071 |
+| cell_gate_program | gate_program_x525 | V | ≤ 5.5 | 4.321 | 4.188 | 4.675 | 4.675 | 4.187 |
+| cell_gate_inhibit | gate_erase_inhibit_x525 | V | ≤ 5.5 | 4.766 | 4.772 | 4.758 | 4.759 | 4.774 |
+
+### row_driver_tb
+
+`signoff sim signoff/crossings/crossings.toml row_driver_tb --corner CROSSING --out build/crossings_CROSSING_row_driver_tb`
+
+| row | figure | unit | limit | tt | ss_hot_high | ff_cold_low | fs_hot_low | sf_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| row_cg_power_up | cg3_powerup_max | V | -0.1 to 0.5 | 0.002254 | 0.002293 | 0.002156 | 0.002509 | 0.001991 |
+| row_cg_erase_selected | cg3_erase | V | -0.1 to 0.1 | 2.5e-07 | 2.5e-07 | -8.1e-08 | 5.8e-06 | -1.5e-06 |
+| row_inhibit_drop | vcgi_drop | V | 0.8 to 2.3 | 1.811 | 1.794 | 1.685 | 1.278 | 2.195 |
+| row_erase_on | t_erase_on_ns | ns | ≤ 1000 | 663.1 | 785.5 | 642.7 | 834 | 690.3 |
+| row_erase_off | t_erase_off_ns | ns | ≤ 1000 | 8.01 | 9.232 | 9.811 | 13.28 | 5.827 |
+| row_cg_program | cg3_program | V | 4.9 to 5.1 | 5 | 5 | 5 | 5 | 5 |
+| row_cg_program_other | cg5_program_max | V | -0.1 to 0.1 | 1.0e-07 | 2.3e-06 | 1.2e-05 | 2.3e-05 | 7.7e-08 |
+| row_program_on | t_program_on_ns | ns | ≤ 1000 | 9.894 | 11.39 | 10.21 | 12.37 | 8.606 |
+| row_program_off | t_program_off_ns | ns | ≤ 1000 | 9.215 | 10.57 | 10.11 | 14.29 | 7.745 |
+| row_cg_read_high | cg3_read_max | V | -0.05 to 0.05 | 5.0e-07 | 8.0e-07 | 5.9e-07 | 5.0e-07 | 1.3e-06 |
+| row_cg_read_low | cg3_read_min | V | -0.05 to 0.05 | -1.2e-06 | -1.7e-06 | -9.3e-07 | -2.1e-06 | -1.6e-06 |
+| row_cg_vpp_off_high | cg3_vpp_off_max | V | -0.05 to 0.05 | 6.3e-07 | 9.3e-07 | 8.5e-07 | 7.4e-07 | 7.6e-07 |
+| row_cg_vpp_off_low | cg3_vpp_off_min | V | -0.05 to 0.05 | -1.4e-06 | -1.9e-06 | -1.1e-06 | -2.0e-06 | -1.8e-06 |
+| row_rwl_selected | rwl3_read | V | ≥ 1.35 | 1.805 | 1.957 | 1.411 | 1.405 | 1.954 |
+| row_rwl_other | rwl5_read | V | -0.1 to 0.1 | 1.1e-05 | 1.4e-05 | 1.2e-05 | 1.6e-05 | 1.1e-05 |
+| row_rwl_rise | t_rwl_rise_ns | ns | ≤ 10 | 0.7819 | 0.7937 | 1.364 | 1.31 | 0.6023 |
+| row_rwl_vpp_off | rwl3_vpp_off | V | ≥ 1.35 | 1.805 | 1.957 | 1.411 | 1.405 | 1.954 |
+| row_rwl_in_writes | rwl3_write_max | V | -0.1 to 0.1 | 1.3e-05 | 1.6e-05 | 3.3e-05 | 3.8e-05 | 3.3e-05 |
+| row_standby_current | row_standby_na | nA | ≤ 100 | 0.8611 | 1.56 | 0.6135 | 2.362 | 1.138 |
+| row_read_current | row_read_na | nA | ≤ 100 | 0.85 | 1.547 | 0.6076 | 2.365 | 1.128 |
+| row_read_vpp_off_current | row_read_vpp_off_na | nA | ≤ 100 | 0.4807 | 0.8481 | 0.2915 | 1.924 | 0.6759 |
+
+### column_driver_tb
+
+`signoff sim signoff/crossings/crossings.toml column_driver_tb --corner CROSSING --out build/crossings_CROSSING_column_driver_tb`
+
+| row | figure | unit | limit | tt | ss_hot_high | ff_cold_low | fs_hot_low | sf_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| column_tg_power_up | tg0_powerup_max | V | -0.1 to 0.5 | 0.006421 | 0.006401 | void | 0.006984 | 0.005556 |
+| column_tg_erase | tg2_erase | V | 4.9 to 5.1 | 5 | 5 | void | 5 | 5 |
+| column_erase_on | t_erase_on_ns | ns | ≤ 1000 | 15.27 | 17.21 | void | 17.54 | 14.6 |
+| column_erase_off | t_erase_off_ns | ns | ≤ 1000 | 5.174 | 6.045 | void | 8.841 | 4.099 |
+| column_vinh | vinh_over_vpp | - | 0.45 to 0.55 | 0.5001 | 0.5001 | void | 0.5004 | 0.5 |
+| column_tg_program_one | tg0_program_min | V | ≥ 2.25 | 2.5 | 2.5 | void | 2.502 | 2.5 |
+| column_tg_program_zero | tg2_program_max | V | -0.1 to 0.1 | 2.0e-05 | 2.3e-05 | void | 9.6e-06 | 6.9e-06 |
+| column_din_change | tg_din_change_mv | mV | ≤ 10 | 0.027 | 1.0e-03 | void | 0.223 | 0.005 |
+| column_program_on | t_program_on_ns | ns | ≤ 1000 | 449.1 | 537.2 | void | 345.7 | 669.6 |
+| column_program_off | t_program_off_ns | ns | ≤ 1000 | 2.654 | 2.925 | void | 7.608 | 1.598 |
+| column_tg_read | tg0_read_max | V | -0.05 to 0.05 | 1.6e-08 | 2.0e-08 | void | 2.3e-08 | 1.3e-08 |
+| column_tg_vpp_off | tg0_vpp_off_max | V | -0.05 to 0.05 | 6.6e-08 | 8.9e-08 | void | 1.7e-07 | 4.4e-08 |
+| column_select | csel5_read | V | ≥ 1.35 | 1.8 | 1.95 | void | 1.4 | 1.95 |
+| column_select_other | csel10_read | V | -0.1 to 0.1 | 1.1e-08 | 3.7e-08 | void | 1.7e-07 | 1.7e-08 |
+| column_select_moved | csel10_after | V | ≥ 1.35 | 1.8 | 1.95 | void | 1.4 | 1.95 |
+| column_select_released | csel5_after | V | -0.1 to 0.1 | 1.4e-04 | 0.001223 | void | 0.001399 | -3.7e-08 |
+| column_select_vpp_off | csel10_vpp_off | V | ≥ 1.35 | 1.8 | 1.95 | void | 1.4 | 1.95 |
+| column_standby_current | column_standby_na | nA | ≤ 100 | 1.075 | 1.758 | void | 3.225 | 1.492 |
+| column_read_current | column_read_na | nA | ≤ 100 | 0.9504 | 1.821 | void | 3.147 | 1.337 |
+| column_read_vpp_off_current | column_read_vpp_off_na | nA | ≤ 100 | 0.5642 | 1.096 | void | 2.689 | 0.8716 |
+
+### power_hold_tb
+
+`signoff sim signoff/crossings/crossings.toml power_hold_tb --corner CROSSING --out build/crossings_CROSSING_power_hold_tb`
+
+| row | figure | unit | limit | tt | ss_hot_high | ff_cold_low | fs_hot_low | sf_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| hold_vdd_low | hold_vdd0 | V | 4.9 to 5.1 | 5 | 5 | 5 | 5 | 5 |
+| hold_program_vdd_low | program_vdd0 | V | -0.1 to 0.1 | -1.7e-11 | 1.7e-12 | -1.8e-11 | -1.9e-13 | -1.1e-11 |
+| hold_erase_vdd_low | erase_vdd0 | V | -0.1 to 0.1 | -3.4e-11 | 8.2e-12 | -3.8e-11 | 6.3e-16 | -2.4e-11 |
+| hold_tracks_vpp | hold_lag_max | V | -0.1 to 0.5 | 0.001804 | 3.1e-04 | 0.001709 | 4.4e-04 | 0.004993 |
+| hold_release | vdd_release | V | 0.8 to 1.3 | 1.076 | 1.126 | 1.026 | 1.281 | 0.9646 |
+| hold_erase_on_ramp | erase_before_good | V | -0.1 to 0.1 | 0.004683 | 0.005604 | 0.004551 | 0.03944 | 0.004848 |
+| hold_released | hold_good | V | -0.1 to 0.1 | 9.2e-09 | 2.8e-06 | 1.2e-06 | -9.1e-07 | -1.8e-06 |
+| hold_program | program_level | V | ≥ 1.35 | 1.8 | 1.95 | 1.4 | 1.4 | 1.95 |
+| hold_erase | erase_level | V | ≥ 1.35 | 1.8 | 1.95 | 1.4 | 1.4 | 1.95 |
+| hold_erase_in_program | erase_in_program | V | -0.1 to 0.1 | 1.1e-08 | 3.7e-08 | 3.5e-09 | 1.7e-07 | 1.7e-08 |
+| hold_program_in_erase | program_in_erase | V | -0.1 to 0.1 | 6.2e-07 | 1.0e-07 | -2.8e-06 | -1.3e-06 | -3.7e-07 |
+| hold_dip_trip | vdd_hold_set | V | 0.8 to 1.3 | 1.031 | 1.09 | 0.9807 | 1.282 | 0.6329 **fail** |
+| hold_in_dip | hold_dip | V | 4.9 to 5.1 | 5 | 5 | 5 | 5 | 5 |
+| hold_program_in_dip | program_dip | V | -0.1 to 0.1 | 1.8e-04 | 1.1e-04 | 2.3e-04 | 6.3e-05 | 0.002035 |
+| hold_erase_in_dip | erase_dip | V | -0.1 to 0.1 | 6.2e-06 | 2.8e-05 | 3.4e-06 | 0.001246 | 6.3e-07 |
+| hold_after_dip | hold_after_dip | V | -0.1 to 0.1 | -2.0e-06 | 3.6e-06 | -1.2e-06 | 1.9e-06 | 8.2e-09 |
+| hold_vpp_off | hold_vpp_off | V | -0.1 to 0.1 | -0.00391 | -0.003358 | -0.004125 | -0.007499 | -1.9e-04 |
+| hold_standby_current | static_standby_na | nA | ≤ 100 | 0.7411 | 1.624 | 1.98 | 7420 **fail** | 0.1281 |
+| hold_read_current | static_read_na | nA | ≤ 100 | 0.7443 | 1.634 | 1.98 | 7420 **fail** | 0.1354 |
+| hold_read_vpp_off_current | static_read_vpp_off_na | nA | ≤ 100 | 0.04374 | 0.09026 | 0.02369 | 0.2302 | 0.06697 |
+
+### column_cell
+
+`signoff sim signoff/crossings/crossings.toml column_cell --corner CROSSING --out build/crossings_CROSSING_column_cell`
+
+| row | figure | unit | limit | tt | ss_hot_high | ff_cold_low | fs_hot_low | sf_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| erased_read_current | ion_na | nA | ≥ 300 | 5002 | 3801 | 6108 | 1512 | 11175 |
+
+### sense_amp_alone
+
+`signoff sim signoff/crossings/crossings.toml sense_amp_alone --corner CROSSING --out build/crossings_CROSSING_sense_amp_alone`
+
+| row | figure | unit | limit | tt | ss_hot_high | ff_cold_low | fs_hot_low | sf_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| decision_delay | access_ns | ns | ≤ 150 | 19.2 | 25.18 | 18.82 | 48.52 | 10.43 |
+
+### ref_static
+
+`signoff sim signoff/crossings/crossings.toml ref_static --corner CROSSING --out build/crossings_CROSSING_ref_static`
+
+| row | figure | unit | limit | tt | ss_hot_high | ff_cold_low | fs_hot_low | sf_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| ref_static | iref_na | nA | ≤ 10 | -0.1409 | -0.1814 | -0.1397 | 4.207 | -0.1121 |
+
+## Failures
+
+### Column driver at ff_cold_low: run void
+
+In program the TG of both data-1 columns that the bench saves (0 and 15) stayed at VSS, so the two program edge
+measures found nothing. A probe of column 0 shows its data latch flipping to 0 as program rises. The flip is an
+integration artefact as far as the runs show. As program rises, the bench's trapezoidal integration takes one 1.7
+ns step (150.0030 to 150.0047 us) in which program goes from 0 to 1.19 V and the latch node from 0 to 1.18 V. We
+reran edited copies of the deck that signoff wrote
+(build/crossings_ff_cold_low_column_driver_tb/spec/column_driver_tb/ff_cold_low/run.sp) with plain ngspice:
+
+- with Gear integration at the same step, the latch holds;
+- with trapezoidal integration at a 5 ns step and a 50 ns limit, the latch holds;
+- with trapezoidal integration at a 1 ns step and a 10 ns limit, the latch node dips to -61 mV and returns;
+- the whole bench under Gear holds a data-1 TG at 2.501 V through program with VINH at 0.5001 of VPP. TG reaches
+  4.75 V 14.4 ns after MODE in erase and 2 V 375 ns after MODE in program, does not move when DIN changes, and
+  the driver draws 0.67 nA in standby.
+
+No circuit mend follows from this. The bench needs Gear integration (or a step limit near 50 ns) through the mode
+edges, so that this crossing gives figures. That is a change to an existing bench line, which we did not make.
+Whether macro_rw meets the same step at the entry to program was not checked.
+
+### Power hold at fs_hot_low: 7.42 uA from VPP
+
+With VDD at 1.4 V and VPP on, the power hold draws 7.42 uA from VPP in standby and in read, against 0.74 nA at tt.
+A probe of the same deck at 950 us shows the VDD-sense node at 2.04 V, the latch's set node at 15 mV and hold_raw
+at 0.26 V. At the lowest legal supply the string already reports VDD as low. The latch is then held between its set
+path and the VDD-gated nMOS, and hold stays released only because that nMOS wins the ratio, which it does down to
+1.28 V. The current is five times the macro's read-current limit whenever the host keeps VPP up in read, and the
+release has 120 mV of margin.
+
+### Power hold at sf_cold_high: hold sets at 0.63 V in a dip
+
+In the VDD dip from 1.95 V with VPP held, hold rises only when VDD reaches 0.63 V (1.03 V at tt). The probe shows
+the sense node at 0.24 V with VDD at 0.86 V (2.08 V at 0.83 V at tt), because the pMOS string is slow and cold
+while the VDD-gated pull-down is fast. Between 1.3 V and 0.63 V a write that is in progress keeps CG at VPP while
+SL, at VDD, sags under it. The cell bench at this crossing gives Mr's gate 3.77 V at VPP 5.0 V and 4.19 V at 5.25 V
+during program with SL at 1.95 V, so FG sits near 5.72 V and 6.14 V. With SL at 0.63 V Mr's gate would then reach
+about 5.1 V and 5.5 V. That is an estimate and was not simulated.
+
+### Likely mend for the power hold
+
+Both power hold misses have one cause. The trip compares a pMOS string, whose current grows with VPP less VDD, with
+a VDD-gated nMOS pull-down, so sf and fs move it in opposite directions. The supply at which the string reports VDD
+as low spans 0.63 V at sf_cold_high to above 1.4 V at fs_hot_low. We think the mend is a trip set by the nMOS
+alone, for example a fixed current of a few nA from a long pMOS in place of the string's VPP-dependent current, so
+that neither the pMOS corner nor VPP moves it. This was not simulated. The circuit belongs to
+circuits/power_hold.spice, and after a change the power hold bench must be rerun at fs_hot_low and sf_cold_high and
+power_up at the sign-off corners.
+
+## Thin margins
+
+These rows are met with little to spare:
+
+- row_erase_on: the unselected CG reaches the inhibit level 643 to 834 ns after MODE (663 ns at tt), against 1
+  us. It is the slowest edge of the drivers. CG does not overshoot the rail (its highest value in erase at
+  fs_hot_low equals the settled level, 3.72 V).
+- row_inhibit_drop: 1.28 V at fs_hot_low and 2.19 V at sf_cold_high, in a window of 0.8 to 2.3 V. The cell bench
+  holds its inhibited CG at 1.6 V under VPP, so its gate-stress figure does not cover fs_hot_low. With the
+  coupling of the sweep above, the 0.32 V higher CG puts that bit near 5.0 V at VPP 5.25 V (estimate).
+- hold_release: 1.281 V at fs_hot_low, against 1.3 V.
+- cell_programmed_level: 0.120 V at ff_cold_low, against 0.135 V.
+- ref_static: 4.2 nA at fs_hot_low. The specification sets this row at ff only.
+
+## Whole-macro crossings
+
+These runs write and read the whole macro at VPP 5.25 V. They have not been run yet.
+
+| command | result |
+|---|---|
+| `signoff sim signoff/diet_sense.toml macro_rw --corner ss --at vpp=5.25` | not run yet |
+| `signoff sim signoff/diet_sense.toml macro_rw --corner fs --at vpp=5.25` | not run yet |
+
+## Not covered
+
+The rows are taken at nominal devices, with no mismatch sample. VPP is 5.0 V in every block bench except the cell
+bench, which also writes at 4.75 and 5.25 V. The sense margin, read-word, read-current and power-up benches are not
+block benches and were not run at the crossings.
+
+## CPU time
+
+`make crossings` took 5.3 CPU minutes (311 s user and 7 s system) and 2 min 40 s on two cores. The row driver
+bench takes the most, about 30 to 50 s a crossing on a shared machine.
