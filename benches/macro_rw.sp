@@ -19,13 +19,11 @@ rvpp vpp_src vpp 10
 vbuf vbuf 0 {vdd}
 
 * HOST SIGNALS
-* The clock stays stopped through both write pulses. Edge n of the clock, E(n), is at t_clock + n*period, and the
-* sequencer starts the first bit frame at E8 after read entry.
-vclk clk_free 0 pulse(0 {vdd} {t_clock} {tedge} {tedge} {period/2-tedge} {period})
-* the host also stops the clock in the standby between the two reads, switching it while it is low
-vclk_gate clk_gate 0 pwl(0 1 {t_clock+74.75*period} 1 {t_clock+74.75*period+tedge} 0
-+ {t_clock+126.75*period} 0 {t_clock+126.75*period+tedge} 1)
-bclk clk_src 0 v = v(clk_free) * v(clk_gate)
+* The clock stays stopped through both write pulses and the standby between the two reads, so it runs as two bursts
+* of 75 cycles in series. Edge n of the clock, E(n), is at t_clock + n*period, and the sequencer starts the first bit
+* frame at E8 after read entry.
+vclk_first clk_burst 0 pulse(0 {vdd} {t_clock} {tedge} {tedge} {period/2-tedge} {period} 75)
+vclk_second clk_src clk_burst pulse(0 {vdd} {t_clock+127*period} {tedge} {tedge} {period/2-tedge} {period} 75)
 vrst rst_src 0 pwl(0 {vdd} 10n {vdd} {10n+tedge} 0 1u 0 {1u+tedge} {vdd})
 
 * mode: erase, standby, program, standby, read row 3, standby with VPP removed, read row 9
@@ -99,23 +97,30 @@ vmt_row4 mt_row4 0 {t_row4}
 vmt_row3 mt_row3 0 {t_row3}
 vmt_read_phase mt_read_phase 0 pwl(0 0 {t_read-10u} 0 {t_read-9u} 1)
 
-.option chgtol=1e-18 abstol=1e-15 klu
+* A resumed run takes 5e-5 of tmax (5 ns here) as the least breakpoint spacing unless minbreak is given. It then
+* steps over the 2 ns clock edges and refuses the step cuts that d_cosim needs to place its outputs in time.
+* Gear integration throughout. Under the trapezoidal rule at sf every data latch of the column driver flipped as
+* program rose, because program follows SL and no breakpoint marks its edge, so one long step crossed it.
+.option chgtol=1e-18 abstol=1e-15 minbreak=1p klu method=gear
 .tran 10n {t_stop} 0 100u uic
 
 .control
 set num_threads=1
-save v(dout) v(readsyn) v(ready) v(vdd) v(vpp) v(xdut.sl) v(mt_clock) v(mt_row4) v(mt_row3) v(mt_read_phase)
+* XSPICE cuts trtol from 7 to 1 in any circuit with a code model. At tt the usual 7 left every written level
+* within 0.1 mV of a run at 1, for a third of the write phase's CPU time.
+set xtrtol=7
+save v(clk) v(dout) v(readsyn) v(ready) v(vdd) v(vpp) v(xdut.sl) v(mt_clock) v(mt_row4) v(mt_row3) v(mt_read_phase)
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save v(xdut.xc{$c}.fg{$r})
   end
 end
-* The tight tolerances matter only while charge tunnels, and would stall the clocked read, so they are
-* relaxed to the defaults, with device bypass, once the writes are over.
+* The tight tolerances matter only while charge tunnels, so they go back to the defaults once the writes are over.
+* The clocked read runs with no device bypass, so every device is evaluated at every step.
 stop when v(mt_read_phase) > 0.5
 run
 delete all
-option chgtol=1e-14 abstol=1e-12 bypass=1
+option chgtol=1e-14 abstol=1e-12
 resume
 
 let t_clock = v(mt_clock)[0]
@@ -166,6 +171,36 @@ while k lt 32
 end
 let access_ns = 1e9 * access_worst
 print bit_errors access_ns
+
+* READSYN TIMING
+* Each ReadSyn edge at the macro pin is timed from the host clock edge that causes it, both at VDD/2: the rise from
+* E(9 + 4*frame) and the fall from E(10 + 4*frame). An edge missing within a quarter period of its clock edge counts
+* as a quarter period or more, and a missing clock edge as 1 s, so a slipped frame cannot pass.
+let clk_high = v(clk) gt half
+let skew_worst = 0
+let k = 0
+while k lt 64
+  let frame = floor(k / 2)
+  if frame ge 16
+    let frame = frame + 16
+  end
+  let rising = 1 - (k - 2 * floor(k / 2))
+  let t_edge = t_clock + (10 + 4 * frame - rising) * period
+  let near = (t ge (t_edge - period / 4)) * (t le (t_edge + period / 4))
+  let clk_at = vecmin(t + (1 - near * clk_high))
+  let after = (t ge (clk_at - period / 4)) * (t le (clk_at + period / 4))
+  let syn_at = vecmin(t + (1 - after * (1 - abs(syn_high - rising))))
+  let skew = abs(syn_at - clk_at)
+  if clk_at gt t_edge + period
+    let skew = 1
+  end
+  if skew gt skew_worst
+    let skew_worst = skew
+  end
+  let k = k + 1
+end
+let readsyn_skew_ns = 1e9 * skew_worst
+print readsyn_skew_ns
 
 * FLOATING GATES
 * The two rows read back, before and after the writes

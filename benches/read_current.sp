@@ -5,7 +5,7 @@ macro supply current reading the alternating word of row 5 at 640 kb/s
 
 .param period=390.625n tedge=2n
 .param t_power=1u t_vpp_on=12u
-.param t_read=40u t_clock={t_read+period/2} t_stop={t_clock+74*period}
+.param t_read=40u t_clock={t_read+period/2} t_stop={t_clock+80*period}
 
 * SUPPLIES
 * The macro alone is fed from vdd and vpp. The sequencer's buffers and the DOUT load run from vbuf.
@@ -70,32 +70,44 @@ vmt_clock mt_clock 0 {t_clock}
 
 .control
 set num_threads=1
+* Gear and no device bypass for the clocked read, with the usual trtol that XSPICE would cut to 1
+option method=gear
+set xtrtol=7
 save i(vdd) i(vpp) v(dout) v(vdd) v(mt_clock)
 run
 let t_clock = v(mt_clock)[0]
 let period = 390.625e-9
 
-* whole frames 2 to 13, well after the settle
+* Frames 2 to 17 read columns 2 to 15 and then 0 and 1, one whole word, well after the settle
 let t_from = t_clock + (8 + 4 * 2) * period
-let t_to = t_clock + (8 + 4 * 14) * period
+let t_to = t_clock + (8 + 4 * 18) * period
 meas tran q_vdd integ i(vdd) from=$&t_from to=$&t_to
 meas tran q_vpp integ i(vpp) from=$&t_from to=$&t_to
 let idd_vdd_ua = -1e6 * q_vdd / (t_to - t_from)
 let idd_vpp_ua = -1e6 * q_vpp / (t_to - t_from)
 let idd_ua = idd_vdd_ua + idd_vpp_ua
 
-* the word read, as a check that the frames were reads
+* WORD READ
+* The current only counts if those frames read row 5's alternating word, a '1' in every odd column.
 let half = vecmax(v(vdd)) / 2
 let ones = 0
-let k = 0
-while k < 16
+let bit_errors = 0
+let k = 2
+while k lt 18
+  let expected = k - 2 * floor(k / 2)
   let t_sample = t_clock + (11 + 4 * k) * period
   let got = -1
   meas tran got find v(dout) at=$&t_sample
-  if got > half
-    let ones = ones + 1
+  let bit = got gt half
+  let ones = ones + bit
+  if bit ne expected
+    let bit_errors = bit_errors + 1
   end
   let k = k + 1
+end
+if ones ne 8 or bit_errors ne 0
+  echo "read_current: the averaged frames read $&ones ones with $&bit_errors wrong bits, not the alternating word"
+  quit 1
 end
 print idd_ua idd_vdd_ua idd_vpp_ua ones
 .endc

@@ -1,5 +1,5 @@
 // Read sequencer that times precharge, ReadSyn and the read word line of every bit.
-`timescale 10ns/10ns  // the co-simulation tolerates a rejected analog step of up to one unit
+`timescale 1ns/1ps  // d_cosim steps Icarus in units of the precision, so edges keep their analog time
 
 module read_sequencer #(
     parameter int SETTLE_CYCLES = 8  // read entry settle, 3.125 us at 2.56 MHz

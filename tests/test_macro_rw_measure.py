@@ -1,4 +1,4 @@
-"""The bit and access measurement of benches/macro_rw.sp on synthetic waveforms with a known answer."""
+"""The bit, access and ReadSyn timing measurements of benches/macro_rw.sp on synthetic waveforms with a known answer."""
 
 import pathlib
 import re
@@ -14,12 +14,13 @@ T_CLOCK = 100.7e-3
 VDD = 1.8
 WRITTEN = [1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 0, 1, 1]
 UNTOUCHED = [0, 1, 1, 0, 1, 0, 0, 1, 0, 0, 1, 1, 1, 1, 0, 0]
+FIGURES = ("bit_errors", "access_ns", "readsyn_skew_ns")
 
 
 def measurement_block():
     text = BENCH.read_text()
     start = text.index("* BITS READ")
-    end = text.index("print bit_errors access_ns") + len("print bit_errors access_ns")
+    end = text.index("print readsyn_skew_ns") + len("print readsyn_skew_ns")
     return text[start:end]
 
 
@@ -27,33 +28,55 @@ def pwl(points):
     return " ".join(f"{t:.12g} {v:g}" for t, v in points)
 
 
-def waveforms(rise_ns, fall_ns, flip=None, stuck=None):
-    """readsyn pulses at the sequencer's frames and a DOUT that follows the stored bits."""
+def frame_of(k):
+    return k if k < 16 else k + 16
+
+
+def waveforms(rise_ns, fall_ns, flip=None, stuck=None, skew_ns=2.0, late=None, slip=None, clock_gap=None):
+    """Host clock bursts, ReadSyn pulses a fixed delay after their clock edges, and a DOUT that follows the bits.
+
+    late = (k, edge, extra_ns) delays one ReadSyn edge of bit k ("rise" or "fall"), slip = (k, cycles) moves the whole
+    ReadSyn pulse of bit k by whole clock cycles, and clock_gap = n removes clock edge E(n).
+    """
     bits = WRITTEN + UNTOUCHED
     shown = list(bits)
     if flip is not None:
         shown[flip] ^= 1
+    clk = [(0, 0)]
+    for n in list(range(0, 75)) + list(range(127, 202)):
+        if n == clock_gap:
+            continue
+        t_edge = T_CLOCK + n * PERIOD
+        clk += [(t_edge, 0), (t_edge + 1e-9, VDD), (t_edge + PERIOD / 2, VDD), (t_edge + PERIOD / 2 + 1e-9, 0)]
     syn, dout = [(0, 0)], [(0, 0)]
     level = 0
     for k, bit in enumerate(shown):
-        frame = k if k < 16 else k + 16
-        t_syn = T_CLOCK + (9 + 4 * frame) * PERIOD
-        syn += [(t_syn, 0), (t_syn + 1e-9, VDD), (t_syn + PERIOD, VDD), (t_syn + PERIOD + 1e-9, 0)]
+        frame = frame_of(k)
+        shift = slip[1] * PERIOD if slip and slip[0] == k else 0
+        t_rise = T_CLOCK + (9 + 4 * frame) * PERIOD + skew_ns * 1e-9 + shift
+        t_fall = t_rise + PERIOD
+        if late and late[0] == k:
+            if late[1] == "rise":
+                t_rise += late[2] * 1e-9
+            else:
+                t_fall += late[2] * 1e-9
+        syn += [(t_rise, 0), (t_rise + 1e-9, VDD), (t_fall, VDD), (t_fall + 1e-9, 0)]
         if bit != level and k != stuck:
-            t_out = t_syn + 0.5e-9 + (rise_ns if bit else fall_ns) * 1e-9
+            t_out = t_rise + 0.5e-9 + (rise_ns if bit else fall_ns) * 1e-9
             dout += [(t_out, level * VDD), (t_out + 1e-9, bit * VDD)]
             level = bit
-    return syn, dout
+    return clk, syn, dout
 
 
-def run(tmp_path, syn, dout, dout_node="dout"):
+def run(tmp_path, clk, syn, dout, dout_node="dout"):
     assert shutil.which("ngspice"), "ngspice is not installed"
     deck = f"""synthetic read-back
 vdd vdd 0 {VDD}
+vclk clk 0 pwl({pwl(clk)})
 vsyn readsyn 0 pwl({pwl(syn)})
 vdout {dout_node} 0 pwl({pwl(dout)})
 vclock mt_clock 0 {T_CLOCK}
-.tran 10u {T_CLOCK + 200 * PERIOD}
+.tran 10u {T_CLOCK + 203 * PERIOD}
 .control
 set num_threads=1
 run
@@ -67,16 +90,17 @@ let half = vdd_run / 2
 """
     path = tmp_path / "deck.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
     out = result.stdout + result.stderr
-    figures = dict(re.findall(r"^(bit_errors|access_ns) = (\S+)", out, re.M))
-    return out, {name: float(value) for name, value in figures.items()}
+    figures = dict(re.findall(r"^(\w+) = (\S+)", out, re.M))
+    return out, {name: float(figures[name]) for name in FIGURES if name in figures}
 
 
 def test_known_answer(tmp_path):
     _, figures = run(tmp_path, *waveforms(rise_ns=40, fall_ns=25))
     assert figures["bit_errors"] == 0
     assert figures["access_ns"] == pytest.approx(40, abs=1.5)
+    assert figures["readsyn_skew_ns"] == pytest.approx(2.0, abs=0.5)
 
 
 def test_worst_edge_in_both_orders(tmp_path):
@@ -103,3 +127,26 @@ def test_missing_edge_fails_access(tmp_path):
 def test_missing_waveform_is_an_error(tmp_path):
     out, figures = run(tmp_path, *waveforms(rise_ns=40, fall_ns=25), dout_node="dout_renamed")
     assert "Error" in out or "error" in out
+
+
+def test_doubled_skew_is_seen(tmp_path):
+    _, figures = run(tmp_path, *waveforms(rise_ns=40, fall_ns=25, skew_ns=4.0))
+    assert figures["readsyn_skew_ns"] == pytest.approx(4.0, abs=0.5)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("k", [3, 20])
+def test_worst_readsyn_edge_in_both_orders(tmp_path, edge, k):
+    _, figures = run(tmp_path, *waveforms(rise_ns=40, fall_ns=25, late=(k, edge, 7.0)))
+    assert figures["readsyn_skew_ns"] == pytest.approx(9.0, abs=0.5)
+
+
+@pytest.mark.parametrize("cycles", [2, -2])
+def test_slipped_frame_fails_skew(tmp_path, cycles):
+    _, figures = run(tmp_path, *waveforms(rise_ns=40, fall_ns=25, slip=(23, cycles)))
+    assert figures["readsyn_skew_ns"] > 90
+
+
+def test_missing_clock_edge_fails_skew(tmp_path):
+    _, figures = run(tmp_path, *waveforms(rise_ns=40, fall_ns=25, clock_gap=9 + 4 * 6))
+    assert figures["readsyn_skew_ns"] > 1e8

@@ -1,6 +1,7 @@
 """The read sequencer's RTL against its self-checking testbench in Icarus."""
 
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -45,3 +46,11 @@ def test_testbench_catches_short_settle(tmp_path):
     broken.write_text(text.replace(target, "settle_count == COUNT_BITS'(SETTLE_CYCLES - 1)) begin", 1))
     output = run_testbench(tmp_path, broken)
     assert "PASS read_sequencer_tb" not in output, output
+
+
+def test_time_precision_is_fine_enough_for_cosimulation():
+    """d_cosim advances Icarus in whole units of the precision, so a coarse one moves every output edge."""
+    match = re.search(r"^`timescale\s+\d+\s*[munpf]?s\s*/\s*(\d+)\s*([munpf]?s)", DESIGN.read_text(), re.M)
+    assert match, "no timescale in the RTL"
+    scale = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+    assert int(match.group(1)) * scale[match.group(2)] <= 1e-12
