@@ -3,7 +3,7 @@ BUILD := build
 
 .PHONY: all osdi rtl layout test signoff macro_rw plots clean
 
-all: osdi rtl
+all: osdi rtl layout
 
 osdi: $(BUILD)/osdi/fn_tunnel.osdi
 

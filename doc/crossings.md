@@ -46,9 +46,9 @@ bound, fs_hot_low would have been listed as a miss.
 
 The figures are from `signoff sim`, one bench and one crossing at a time, with the command given above each table
 (CROSSING is the column's name). `make crossings` repeated the whole set in one run and printed the same figures,
-line for line. Of the 68 rows, 45 are met at every crossing, 3 miss at one crossing each, and the 20 column driver
-rows have no figure at ff_cold_low. The column figures are from the layout of commit 5baadc6 (column.gds with
-SHA-256 beginning 8af45c4a67a1). A cell marked void is a run that signoff refused, so it gave no figure.
+line for line. Of the 68 rows, 65 are met at every crossing and 3 miss at one crossing each. The 20 column driver rows first
+had no figure at ff_cold_low and were met once the bench ran with Gear integration (below). The column figures are from the layout of commit 5baadc6 (column.gds with
+SHA-256 beginning 8af45c4a67a1). The column driver's ff_cold_low column is from the rerun under Gear integration.
 
 ### cell_window
 
@@ -95,26 +95,26 @@ SHA-256 beginning 8af45c4a67a1). A cell marked void is a run that signoff refuse
 
 | row | figure | unit | limit | tt | ss_hot_high | ff_cold_low | fs_hot_low | sf_cold_high |
 |---|---|---|---|---|---|---|---|---|
-| column_tg_power_up | tg0_powerup_max | V | -0.1 to 0.5 | 0.006421 | 0.006401 | void | 0.006984 | 0.005556 |
-| column_tg_erase | tg2_erase | V | 4.9 to 5.1 | 5 | 5 | void | 5 | 5 |
-| column_erase_on | t_erase_on_ns | ns | ≤ 1000 | 15.27 | 17.21 | void | 17.54 | 14.6 |
-| column_erase_off | t_erase_off_ns | ns | ≤ 1000 | 5.174 | 6.045 | void | 8.841 | 4.099 |
-| column_vinh | vinh_over_vpp | - | 0.45 to 0.55 | 0.5001 | 0.5001 | void | 0.5004 | 0.5 |
-| column_tg_program_one | tg0_program_min | V | ≥ 2.25 | 2.5 | 2.5 | void | 2.502 | 2.5 |
-| column_tg_program_zero | tg2_program_max | V | -0.1 to 0.1 | 2.0e-05 | 2.3e-05 | void | 9.6e-06 | 6.9e-06 |
-| column_din_change | tg_din_change_mv | mV | ≤ 10 | 0.027 | 1.0e-03 | void | 0.223 | 0.005 |
-| column_program_on | t_program_on_ns | ns | ≤ 1000 | 449.1 | 537.2 | void | 345.7 | 669.6 |
-| column_program_off | t_program_off_ns | ns | ≤ 1000 | 2.654 | 2.925 | void | 7.608 | 1.598 |
-| column_tg_read | tg0_read_max | V | -0.05 to 0.05 | 1.6e-08 | 2.0e-08 | void | 2.3e-08 | 1.3e-08 |
-| column_tg_vpp_off | tg0_vpp_off_max | V | -0.05 to 0.05 | 6.6e-08 | 8.9e-08 | void | 1.7e-07 | 4.4e-08 |
-| column_select | csel5_read | V | ≥ 1.35 | 1.8 | 1.95 | void | 1.4 | 1.95 |
-| column_select_other | csel10_read | V | -0.1 to 0.1 | 1.1e-08 | 3.7e-08 | void | 1.7e-07 | 1.7e-08 |
-| column_select_moved | csel10_after | V | ≥ 1.35 | 1.8 | 1.95 | void | 1.4 | 1.95 |
-| column_select_released | csel5_after | V | -0.1 to 0.1 | 1.4e-04 | 0.001223 | void | 0.001399 | -3.7e-08 |
-| column_select_vpp_off | csel10_vpp_off | V | ≥ 1.35 | 1.8 | 1.95 | void | 1.4 | 1.95 |
-| column_standby_current | column_standby_na | nA | ≤ 100 | 1.075 | 1.758 | void | 3.225 | 1.492 |
-| column_read_current | column_read_na | nA | ≤ 100 | 0.9504 | 1.821 | void | 3.147 | 1.337 |
-| column_read_vpp_off_current | column_read_vpp_off_na | nA | ≤ 100 | 0.5642 | 1.096 | void | 2.689 | 0.8716 |
+| column_tg_power_up | tg0_powerup_max | V | -0.1 to 0.5 | 0.006421 | 0.006401 | 0.006024 | 0.006984 | 0.005556 |
+| column_tg_erase | tg2_erase | V | 4.9 to 5.1 | 5 | 5 | 5 | 5 | 5 |
+| column_erase_on | t_erase_on_ns | ns | ≤ 1000 | 15.27 | 17.21 | 14.36 | 17.54 | 14.6 |
+| column_erase_off | t_erase_off_ns | ns | ≤ 1000 | 5.174 | 6.045 | 6.067 | 8.841 | 4.099 |
+| column_vinh | vinh_over_vpp | - | 0.45 to 0.55 | 0.5001 | 0.5001 | 0.5001 | 0.5004 | 0.5 |
+| column_tg_program_one | tg0_program_min | V | ≥ 2.25 | 2.5 | 2.5 | 2.501 | 2.502 | 2.5 |
+| column_tg_program_zero | tg2_program_max | V | -0.1 to 0.1 | 2.0e-05 | 2.3e-05 | 1.8e-08 | 9.6e-06 | 6.9e-06 |
+| column_din_change | tg_din_change_mv | mV | ≤ 10 | 0.027 | 1.0e-03 | 0 | 0.223 | 0.005 |
+| column_program_on | t_program_on_ns | ns | ≤ 1000 | 449.1 | 537.2 | 373.2 | 345.7 | 669.6 |
+| column_program_off | t_program_off_ns | ns | ≤ 1000 | 2.654 | 2.925 | 5.092 | 7.608 | 1.598 |
+| column_tg_read | tg0_read_max | V | -0.05 to 0.05 | 1.6e-08 | 2.0e-08 | 1.4e-08 | 2.3e-08 | 1.3e-08 |
+| column_tg_vpp_off | tg0_vpp_off_max | V | -0.05 to 0.05 | 6.6e-08 | 8.9e-08 | -2.1e-10 | 1.7e-07 | 4.4e-08 |
+| column_select | csel5_read | V | ≥ 1.35 | 1.8 | 1.95 | 1.4 | 1.4 | 1.95 |
+| column_select_other | csel10_read | V | -0.1 to 0.1 | 1.1e-08 | 3.7e-08 | 3.5e-09 | 1.7e-07 | 1.7e-08 |
+| column_select_moved | csel10_after | V | ≥ 1.35 | 1.8 | 1.95 | 1.4 | 1.4 | 1.95 |
+| column_select_released | csel5_after | V | -0.1 to 0.1 | 1.4e-04 | 0.001223 | 3.5e-09 | 0.001399 | -3.7e-08 |
+| column_select_vpp_off | csel10_vpp_off | V | ≥ 1.35 | 1.8 | 1.95 | 1.4 | 1.4 | 1.95 |
+| column_standby_current | column_standby_na | nA | ≤ 100 | 1.075 | 1.758 | 0.6639 | 3.225 | 1.492 |
+| column_read_current | column_read_na | nA | ≤ 100 | 0.9504 | 1.821 | 0.631 | 3.147 | 1.337 |
+| column_read_vpp_off_current | column_read_vpp_off_na | nA | ≤ 100 | 0.5642 | 1.096 | 0.2982 | 2.689 | 0.8716 |
 
 ### power_hold_tb
 
@@ -169,25 +169,21 @@ SHA-256 beginning 8af45c4a67a1). A cell marked void is a run that signoff refuse
 
 ## Failures
 
-### Column driver at ff_cold_low: run void
+### Column driver at ff_cold_low: run void, then mended
 
-In program the TG of both data-1 columns that the bench saves (0 and 15) stayed at VSS, so the two program edge
-measures found nothing. A probe of column 0 shows its data latch flipping to 0 as program rises. The flip is an
-integration artefact as far as the runs show. As program rises, the bench's trapezoidal integration takes one 1.7
-ns step (150.0030 to 150.0047 us) in which program goes from 0 to 1.19 V and the latch node from 0 to 1.18 V. We
-reran edited copies of the deck that signoff wrote
-(build/crossings_ff_cold_low_column_driver_tb/spec/column_driver_tb/ff_cold_low/run.sp) with plain ngspice:
+In the first run, in program the TG of both data-1 columns that the bench saves (0 and 15) stayed at VSS, so the two
+program edge measures found nothing. A probe of column 0 showed its data latch flipping to 0 as program rose, within
+one 1.7 ns step of the bench's trapezoidal integration (150.0030 to 150.0047 us) in which program went from 0 to
+1.19 V. Edited copies of the deck held the latch under Gear integration at the same step, and under the trapezoidal
+rule with a 5 ns step and a 50 ns limit. The bench now runs with Gear integration, and the rerun at this crossing
+(`signoff sim signoff/crossings/crossings.toml column_driver_tb --corner ff_cold_low --out build/crossings_ffcl_cd`)
+meets all 20 rows: a data-1 TG at 2.501 V in program with VINH at 0.5001 of VPP. The other columns of the
+column driver table come from the runs before that change.
 
-- with Gear integration at the same step, the latch holds;
-- with trapezoidal integration at a 5 ns step and a 50 ns limit, the latch holds;
-- with trapezoidal integration at a 1 ns step and a 10 ns limit, the latch node dips to -61 mV and returns;
-- the whole bench under Gear holds a data-1 TG at 2.501 V through program with VINH at 0.5001 of VPP. TG reaches
-  4.75 V 14.4 ns after MODE in erase and 2 V 375 ns after MODE in program, does not move when DIN changes, and
-  the driver draws 0.67 nA in standby.
-
-No circuit mend follows from this. The bench needs Gear integration (or a step limit near 50 ns) through the mode
-edges, so that this crossing gives figures. That is a change to an existing bench line, which we did not make.
-Whether macro_rw meets the same step at the entry to program was not checked.
+The same artefact then appeared in the whole-macro bench at sf, where every data latch flipped as program rose and
+row 3 was programmed to all zeros (8 bit errors). There program follows SL, so no breakpoint marks its edge and one
+long step crossed it. macro_rw now runs with Gear integration throughout, and the latch held in a rerun of that
+case.
 
 ### Power hold at fs_hot_low: 7.42 uA from VPP
 
