@@ -3,7 +3,8 @@ Design review
 
 The plan was read by reviewers who had no part in it, working concrete cases through the requirements by hand.
 No simulation was run for the review itself. The table keeps each fault that was shown, what we changed and which
-bench or test now covers it. A second reading of the plan added the cases S1 to S5.
+bench or test now covers it. A second reading of the plan added the cases S1 to S5, and the work on the read
+margin, the read bench and the drawn core added R1 to R14.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +105,97 @@ bench or test now covers it. A second reading of the plan added the cases S1 to 
      - A sense ratio taken per mismatch sample passes when the specified ratio, minimum Ion over maximum Iref across the
        samples, is below 3.
      - serious
-     - Partly fixed. Each sense_margin run holds three independent instances of the cell and of the reference and takes
-       minimum Ion over maximum Iref across them. The figure pooled over all 50 samples is not formed yet, because one
-       run cannot see the others, and it stays on the pending list.
-     - sense_ratio row (per run), pending list
+     - Each sense_margin run now holds 64 written cells of each state and 50 reference branches and forms the pooled
+       ratios (R5).
+     - sense_ratio row
+   * - R1
+     - Written with SL lifted in erase, as the macro wrote them, erased bits ended 50 mV lower and the sense ratio at
+       fs, 1.95 V, 0 C was 1.73 over 20 mismatch draws. The bench had written its cells with SL at VSS.
+     - serious
+     - SL is lifted in program only, Mr is 0.84 um wide, and sense_margin writes its cells as the macro does (SL, the
+       inhibit level, the previous state) with 64 cells of each state and 50 reference branches in every run.
+     - sense_ratio row, pooled in each run (CI sign-off run)
+   * - R2
+     - At fs a '1' read after a run of '0' reads slowed frame by frame and missed ReadSyn's fall under Gear
+       integration. The reference pumped SBL towards VDD during '0' reads, so later reads started from a higher SBL.
+     - serious
+     - The reference branch feeds clamp_top, so SBL never rises above the clamp level.
+     - macro_rw reads a '1' after four '0' reads at bits 10 to 14 of row 3; read_word reads one at bit 6
+   * - R3
+     - Bits were read in the wrong frame (ss at VPP 5.25 V, 4 errors under trapezoidal integration) or flipped at the
+       latch (fs, another word, 1 error), with about 88 co-simulation warnings in every run. After a stop and resume,
+       ngspice spaced breakpoints 5 ns apart, so d_cosim placed outputs at the end of a step, and the 10 ns RTL unit
+       delayed edges by up to a tick.
+     - serious
+     - minbreak of 1 ps, a 1 ps RTL unit, input bridges with 30 % hysteresis, Gear integration throughout and no
+       device bypass in the read. The DOUT latch was not at fault in sense_latch at any corner with mismatch.
+     - cosim_clean and readsyn_skew rows (macro_rw), latch_reads and latch_glitches rows (sense_latch), the ss case
+       at VPP 5.25 V among the crossings
+   * - R4
+     - Mr's gate reached 5.68 V at the end of the program pulse at ss, VPP 5.25 V, because SL returned to VSS while CG
+       was still high. A bench of the crept level then found 5.52 V at the start of the pulse, where CG rose ahead of SL.
+     - serious
+     - SL is held up until every CG and TG is back below about 1 V (busy_n), program reaches the drivers only once SL
+       is up, and the erase-inhibit rail sits two diodes below VPP.
+     - gate_stress row at VPP 5.25 V with every bit at 1.5 V
+   * - R5
+     - The sense ratio was formed per run instead of over the pooled mismatch samples.
+     - serious
+     - Each run holds 64 written cells of each state and 50 reference branches as separate instances and forms the
+       ratios over them; the lock runs four such pools at each of the eight conditions.
+     - sense_ratio row, samples = 4
+   * - R6
+     - ref_static quit at fs, because its averaging window ran past ReadSyn's fall once access passed about 190 ns.
+     - minor
+     - The window runs from 50 ns after DOUT rises to 20 ns before ReadSyn falls and must be at least 50 ns long.
+     - ref_static at every corner of the crossing runs
+   * - R7
+     - row4_drift_mv and read_current's count of ones gated nothing.
+     - minor
+     - row4_drift has a row of 10 mV, and read_current quits unless it read the alternating word with its eight ones.
+     - row4_drift row, read_current row
+   * - R8
+     - The datasheet gave t_REC as 8 cycles, while the sequencer starts the first frame 9 cycles after the first
+       clock edge in read.
+     - minor
+     - The datasheet states the settle as the sequencer counts it.
+     - datasheet, read sequencer testbench
+   * - R9
+     - CI used 148 of its 150 core-minutes before any extraction.
+     - serious
+     - The sense ratio bench keeps its 50 reference branches out of the 100 ms of write pulses (a second run of the
+       same netlist finds Iref at its operating point), and macro_rw restores the usual truncation tolerance in its
+       writes.
+     - CPU time printed by the CI sign-off run
+   * - R10
+     - The first drawn column lowered the written erased level from 0.993 V to 0.939 V and raised the programmed level
+       from -0.08 V to +0.40 V at fs, halving Ion. Its floating gates saw 1.1 fF to other nets, 0.15 fF of it to TG.
+     - serious
+     - Short floating gates shielded by CG poly and local interconnect, 0.24 fF to other nets.
+     - sense_ratio row on the extracted column
+   * - R11
+     - An erased bit crept over ten rewrites sat at 5.43 to 5.45 V on Mr's gate on the erase-inhibited rows at VPP
+       5.25 V, with the inhibit CG one diode below VPP and SL at VSS in erase.
+     - serious
+     - Two diodes below VPP.
+     - gate_stress row, cell_window
+   * - R12
+     - Under trapezoidal integration every column data latch flipped as program rose at sf in macro_rw, and at ff,
+       1.4 V, 0 C in the column driver bench, so the word was programmed as all zeros. One long step crossed an edge
+       that no breakpoint marked.
+     - serious
+     - Gear integration throughout the macro and driver benches. Under Gear the latch holds, and so it does under the
+       trapezoidal rule with a short step.
+     - write_read row at sf, column driver crossing runs
+   * - R13
+     - The power hold's VDD-good trip compares a pMOS string with an nMOS pull-down. At fs, 1.4 V, 70 C it draws
+       7.42 uA from VPP and releases hold with 120 mV of margin, and at sf, 1.95 V, 0 C it sets hold only at 0.63 V.
+     - serious
+     - Not mended yet. A trip set by one device type is the mend.
+     - power hold crossing runs, pending list
+   * - R14
+     - The kit's sign-off rules cannot check the 2.0 um spacing between high-voltage wells here, because the CG and TG
+       wells hold thin-oxide devices, which may not carry the high-voltage marking.
+     - minor
+     - The column script checks every well spacing itself and writes no layout if one is short.
+     - layout/column.tcl

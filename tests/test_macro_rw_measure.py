@@ -1,11 +1,10 @@
 """The bit, access and ReadSyn timing measurements of benches/macro_rw.sp on synthetic waveforms with a known answer."""
 
 import pathlib
-import re
-import shutil
-import subprocess
 
 import pytest
+
+from deck_tools import deck_block, pwl, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "macro_rw.sp"
@@ -18,14 +17,7 @@ FIGURES = ("bit_errors", "access_ns", "readsyn_skew_ns")
 
 
 def measurement_block():
-    text = BENCH.read_text()
-    start = text.index("* BITS READ")
-    end = text.index("print readsyn_skew_ns") + len("print readsyn_skew_ns")
-    return text[start:end]
-
-
-def pwl(points):
-    return " ".join(f"{t:.12g} {v:g}" for t, v in points)
+    return deck_block(BENCH, "* BITS READ", "print readsyn_skew_ns")
 
 
 def frame_of(k):
@@ -69,7 +61,6 @@ def waveforms(rise_ns, fall_ns, flip=None, stuck=None, skew_ns=2.0, late=None, s
 
 
 def run(tmp_path, clk, syn, dout, dout_node="dout"):
-    assert shutil.which("ngspice"), "ngspice is not installed"
     deck = f"""synthetic read-back
 vdd vdd 0 {VDD}
 vclk clk 0 pwl({pwl(clk)})
@@ -88,11 +79,7 @@ let half = vdd_run / 2
 .endc
 .end
 """
-    path = tmp_path / "deck.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
-    out = result.stdout + result.stderr
-    figures = dict(re.findall(r"^(\w+) = (\S+)", out, re.M))
+    _, out, figures = run_ngspice(tmp_path, deck, timeout=300)
     return out, {name: float(figures[name]) for name in FIGURES if name in figures}
 
 

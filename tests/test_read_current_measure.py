@@ -1,11 +1,10 @@
 """The supply current and word check of benches/read_current.sp on synthetic waveforms with a known answer."""
 
 import pathlib
-import re
-import shutil
-import subprocess
 
 import pytest
+
+from deck_tools import deck_block, pwl, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "read_current.sp"
@@ -15,10 +14,7 @@ VDD = 1.8
 
 
 def measurement_block():
-    text = BENCH.read_text()
-    start = text.index("let t_clock = v(mt_clock)[0]")
-    end = text.index("print idd_ua idd_vdd_ua idd_vpp_ua ones") + len("print idd_ua idd_vdd_ua idd_vpp_ua ones")
-    return text[start:end]
+    return deck_block(BENCH, "let t_clock = v(mt_clock)[0]", "print idd_ua idd_vdd_ua idd_vpp_ua ones")
 
 
 def dout_wave(bits):
@@ -29,11 +25,10 @@ def dout_wave(bits):
         if bit != level:
             points += [(t_change, level * VDD), (t_change + 1e-9, bit * VDD)]
             level = bit
-    return " ".join(f"{t:.12g} {v:g}" for t, v in points)
+    return pwl(points)
 
 
 def run(tmp_path, bits, vdd_ohms=1.8e6, vpp_ohms=5e6):
-    assert shutil.which("ngspice"), "ngspice is not installed"
     deck = f"""synthetic supply current
 vdd vdd 0 {VDD}
 rload vdd 0 {vdd_ohms}
@@ -49,12 +44,8 @@ run
 .endc
 .end
 """
-    path = tmp_path / "deck.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
-    out = result.stdout + result.stderr
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)", out, re.M)}
-    return result.returncode, figures
+    code, _, figures = run_ngspice(tmp_path, deck)
+    return code, {name: float(value) for name, value in figures.items()}
 
 
 ALTERNATING = [k % 2 for k in range(20)]

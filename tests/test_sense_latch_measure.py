@@ -1,11 +1,10 @@
 """The read and glitch measurement of benches/sense_latch.sp on synthetic waveforms with a known answer."""
 
 import pathlib
-import re
-import shutil
-import subprocess
 
 import pytest
+
+from deck_tools import deck_block, pwl, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "sense_latch.sp"
@@ -17,14 +16,7 @@ FIGURES = ("wrong_reads", "dout_glitches", "dout_disturb_mv")
 
 
 def measurement_block():
-    text = BENCH.read_text()
-    start = text.index("* READS AND GLITCHES")
-    end = text.index("print wrong_reads dout_glitches dout_disturb_mv") + len("print wrong_reads dout_glitches dout_disturb_mv")
-    return text[start:end]
-
-
-def pwl(points):
-    return " ".join(f"{t:.12g} {v:g}" for t, v in points)
+    return deck_block(BENCH, "* READS AND GLITCHES", "print wrong_reads dout_glitches dout_disturb_mv")
 
 
 def waveforms(access_ns=30.0, flip=None, glitch=None, no_fall=None, bump_mv=0.0):
@@ -64,7 +56,6 @@ def waveforms(access_ns=30.0, flip=None, glitch=None, no_fall=None, bump_mv=0.0)
 
 
 def run(tmp_path, syn, dout, dout_node="dout"):
-    assert shutil.which("ngspice"), "ngspice is not installed"
     deck = f"""synthetic latch reads
 vdd vdd 0 {VDD}
 vsyn readsyn 0 pwl({pwl(syn)})
@@ -82,11 +73,7 @@ let half = vecmax(v(vdd)) / 2
 .endc
 .end
 """
-    path = tmp_path / "deck.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
-    out = result.stdout + result.stderr
-    figures = dict(re.findall(r"^(\w+) = (\S+)", out, re.M))
+    _, out, figures = run_ngspice(tmp_path, deck)
     return out, {name: float(figures[name]) for name in FIGURES if name in figures}
 
 

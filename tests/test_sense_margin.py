@@ -3,12 +3,12 @@ and the script that joins the two runs, each on synthetic inputs with a known an
 
 import os
 import pathlib
-import re
-import shutil
 import stat
 import subprocess
 
 import pytest
+
+from deck_tools import deck_block, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELLS = ROOT / "benches" / "sense_margin.sp"
@@ -19,13 +19,8 @@ TPHASE = 1.5e-6
 
 
 def ngspice(tmp_path, deck):
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    path = tmp_path / "deck.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
-    out = result.stdout + result.stderr
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.M)}
-    return result.returncode, out, figures
+    code, out, figures = run_ngspice(tmp_path, deck)
+    return code, out, {name: float(value) for name, value in figures.items()}
 
 
 # CELL CURRENTS
@@ -41,10 +36,7 @@ def current_source(name, node, leak, per_row):
 
 
 def cells_deck(one, zero, leak, leak_zero=(0.0, 0.0, 0.0, 0.0)):
-    block = CELLS.read_text()
-    start = block.index("* CURRENTS")
-    end = block.index("print ion_na ion_max_na leak_column_pa zero_cell_pa leak_total_pa trip_v")
-    measurement = block[start:end] + "print ion_na ion_max_na leak_column_pa zero_cell_pa leak_total_pa trip_v"
+    measurement = deck_block(CELLS, "* CURRENTS", "print ion_na ion_max_na leak_column_pa zero_cell_pa leak_total_pa trip_v")
     sources = "".join(current_source(f"one{c}", f"n_one{c}", leak[c], [one[r][c] for r in range(16)])
                       for c in range(4))
     sources += "".join(current_source(f"zero{c}", f"n_zero{c}", leak_zero[c], [zero[r][c] for r in range(16)])

@@ -38,9 +38,10 @@ wrdata {out} {vectors}
 def main():
     cells, ics, vectors = [], [], []
     for index, vpp in enumerate(LEVELS):
-        # erase 50 ms (CG 0, TG VPP), standby, program 50 ms (CG VPP, TG 0)
+        # erase 50 ms (CG 0, TG VPP, SL 0), standby, program 50 ms (CG VPP, TG 0, SL at VDD as the power hold lifts it)
         cells.append(
-            f"x{index} cg{index} tg{index} 0 0 fg{index} 0 0 bitcell\n"
+            f"x{index} cg{index} tg{index} 0 0 fg{index} sl{index} 0 bitcell\n"
+            f"vsl{index} sl{index} 0 pwl(0 0 50.29m 0 50.292m 1.8 100.31m 1.8 100.312m 0)\n"
             f"n{index} fg{index} tg{index} fnt\n"
             f"vtg{index} tg{index} 0 pwl(0 0 100u 0 102u {vpp} 50.1m {vpp} 50.102m 0)\n"
             f"vcg{index} cg{index} 0 pwl(0 0 50.3m 0 50.302m {vpp} 100.3m {vpp} 100.302m 0)"
