@@ -61,7 +61,9 @@ vmt_a mt_a 0 {a_check}
 vmt_b mt_b 0 {b_check}
 vmt_c mt_c 0 {c_check}
 
-.option klu method=gear
+* trtol at 1 keeps the step short enough for the hold latch to flip inside it as VDD ramps; at 7 the step grew to
+* 77 us across the flip and the run stopped with a time step too small at ss and ff.
+.option klu method=gear trtol=1
 * Every node starts at 0 with the supplies off, an exact standby point, so no operating point is solved.
 .tran 1u {t_stop} 0 100u uic
 

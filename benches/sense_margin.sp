@@ -127,22 +127,29 @@ vt3 nt3 0 {t3}
 vtrow ntrow 0 {trow}
 vtphase ntphase 0 {tphase}
 * forces a time point every 100 ns in the read, which the step grown over the write pulses would skip
+vrelax relax 0 pwl(0 0 {t3-100u} 0 {t3-99u} 1)
 vgrid grid 0 pulse(0 1 {t3} 1n 1n 99n 200n)
 rgrid grid 0 1meg
 
 * The stored charge is a few fC and the late tunnelling current under 1 pA, so charge and current tolerances are
-* tighter than the defaults.
-.option chgtol=1e-17 abstol=1e-14 reltol=1e-4 method=gear
+* tighter than the defaults through the write pulses. minbreak keeps the read's breakpoints after the resume.
+.option chgtol=1e-17 abstol=1e-14 reltol=1e-4 method=gear minbreak=1p
 .tran 1u {tstop} 0 500u
 
 .control
 set num_threads=1
 
+* WRITE AND READ
+* Nothing tunnels in the read, so the defaults return for it. At fs, 1.95 V, 0 C the currents agreed to six digits
+* with a read at the write's tolerances, in half the time.
+stop when v(relax) > 0.5
 run
+delete all
+option chgtol=1e-14 abstol=1e-12
+resume
 let t3 = v(nt3)[0]
 let trow = v(ntrow)[0]
 let tphase = v(ntphase)[0]
-let t_end = trow + 16 * tphase
 
 * CURRENTS
 * Each is the average over the last 400 ns of its phase, taken on the vectors because a time passed through $&
@@ -204,14 +211,15 @@ let trip_v = v(trip)[0]
 print ion_na ion_max_na leak_column_pa zero_cell_pa leak_total_pa trip_v
 
 * STORED LEVELS
-* The written levels at read entry and their drift over the read, over every cell
+* The written levels at read entry and their drift to the end of the read, over every cell
 let fg_one_min = 10
 let fg_zero_max = -10
 let drift_max_mv = 0
 foreach c 0 1 2 3
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran fg_a find v(xone{$c}.fg{$row}) at=$&t3
-    meas tran fg_b find v(xone{$c}.fg{$row}) at=$&t_end
+    let fg_now = v(xone{$c}.fg{$row})
+    let fg_b = fg_now[length(fg_now) - 1]
     if fg_a < fg_one_min
       let fg_one_min = fg_a
     end
@@ -219,7 +227,8 @@ foreach c 0 1 2 3
       let drift_max_mv = 1000 * abs(fg_b - fg_a)
     end
     meas tran fg_a find v(xzero{$c}.fg{$row}) at=$&t3
-    meas tran fg_b find v(xzero{$c}.fg{$row}) at=$&t_end
+    let fg_now = v(xzero{$c}.fg{$row})
+    let fg_b = fg_now[length(fg_now) - 1]
     if fg_a > fg_zero_max
       let fg_zero_max = fg_a
     end

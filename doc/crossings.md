@@ -227,14 +227,23 @@ These rows are met with little to spare:
 - cell_programmed_level: 0.120 V at ff_cold_low, against 0.135 V.
 - ref_static: 4.2 nA at fs_hot_low. The specification sets this row at ff only.
 
-## Whole-macro crossings
+## Whole macro at VPP 5.25 V
 
-These runs write and read the whole macro at VPP 5.25 V. They have not been run yet.
+macro_rw erases row 3, programs 0xC3A5, reads it back and reads the untouched row 9 with the sequencer co-simulated,
+here at ss and fs with VPP raised to 5.25 V. The column and the sense amplifier are extracted. Both runs are from the
+tree that the final CI sign-off run judged.
 
-| command | result |
-|---|---|
-| `signoff sim signoff/diet_sense.toml macro_rw --corner ss --at vpp=5.25` | not run yet |
-| `signoff sim signoff/diet_sense.toml macro_rw --corner fs --at vpp=5.25` | not run yet |
+| figure | limit | ss, VPP 5.25 V | fs, VPP 5.25 V |
+|---|---|---|---|
+| bit errors | 0 | 0 | 0 |
+| read access (ns) | at most 300 | 44.3 | 72.2 |
+| highest Mr gate to source (V) | at most 5.5 | 4.38 | 4.09 |
+| next row's FG move with A_ROW on it (mV) | at most 10 | 2.97 | 2.36 |
+| co-simulation warnings | 0 | 0 | 0 |
+| worst ReadSyn edge from its clock edge (ns) | at most 5 | 1.64 | 1.30 |
+
+Commands: `signoff sim signoff/diet_sense.toml macro_rw --corner ss --at vpp=5.25 --out build/xmrw_ss` and the same
+at fs (`--out build/xmrw_fs`).
 
 ## Not covered
 
