@@ -50,6 +50,26 @@ module sequencer_bench;
         expect_ready = phase >= 2;
     end
 
+    // Leaving read ends the frame at once, with or without the clock, and the column is kept
+    logic [1:0] previous_mode = STANDBY;
+    realtime    last_exit = -1.0;
+
+    always @(mode) begin
+        if (previous_mode == READ && mode != READ) begin
+            last_exit = $realtime;
+            read_edges = 0;
+            phase = -1;
+            expect_pre_n = 1'b1;
+            expect_readsyn = 1'b0;
+            expect_rwl_en = 1'b0;
+            expect_ready = 1'b0;
+            previous_mode = mode;
+            #0.001;
+            compare("after read exit");
+        end
+        previous_mode = mode;
+    end
+
     task automatic compare(input string when);
         if (!reset_done)
             return;
@@ -79,16 +99,36 @@ module sequencer_bench;
         compare(rst_n ? "after reset release" : "in reset");
     end
 
-    // Outputs move only at a rising edge or when reset is asserted
+    // Outputs move only at a rising edge or when reset is asserted. Leaving read may also clear them, and nothing else.
     realtime last_edge = -1.0;
     realtime last_reset = -1.0;
 
     always @(posedge clk) last_edge = $realtime;
     always @(negedge rst_n) last_reset = $realtime;
 
-    always @(dut.pre_n or dut.readsyn or dut.rwl_en or ready or dut.col)
+    always @(negedge dut.pre_n or posedge dut.readsyn or posedge dut.rwl_en or posedge ready or dut.col)
         if (reset_done && $realtime != last_edge && $realtime != last_reset)
             fail("a sequencer output moved away from a rising clock edge");
+
+    always @(posedge dut.pre_n or negedge dut.readsyn or negedge dut.rwl_en or negedge ready)
+        if (reset_done && $realtime != last_edge && $realtime != last_reset && $realtime != last_exit)
+            fail("a sequencer output cleared away from a rising clock edge, reset or read exit");
+
+    // OUTSIDE READ
+    // RWL of the addressed row is rwl_en decoded with A_ROW, so rwl_en must stay low in every other mode, and so
+    // must ReadSyn and READY, with precharge off.
+    int outside_checks = 0;
+
+    always @(mode or dut.pre_n or dut.readsyn or dut.rwl_en or ready) begin
+        #0.001;
+        if (reset_done && mode !== READ) begin
+            outside_checks++;
+            if (dut.rwl_en !== 1'b0)
+                fail($sformatf("RWL of row %0d enabled (rwl_en %b) in MODE %b", a_row, dut.rwl_en, mode));
+            if (dut.readsyn !== 1'b0 || ready !== 1'b0 || dut.pre_n !== 1'b1)
+                fail($sformatf("ReadSyn %b, READY %b, pre_n %b in MODE %b", dut.readsyn, ready, dut.pre_n, mode));
+        end
+    end
 
     // STORED WORDS
     logic [15:0] stored [0:15];
@@ -127,6 +167,47 @@ module sequencer_bench;
                 first_readsyn = $realtime;
             readsyn_rises.push_back($realtime);
         end
+
+    // FIRST FRAME AFTER A READ ENTRY
+    bit         entry_watch = 1'b0;
+    int         entries_checked = 0;
+    int         entry_precharge_edge = -1;  // read edge of the first precharge after the entry
+    int         entry_readsyn_edge = -1;
+    int         entry_ready_edge = -1;
+    logic [3:0] entry_ready_column = 4'd0;
+
+    always @(negedge dut.pre_n)
+        if (entry_watch && entry_precharge_edge < 0)
+            entry_precharge_edge = read_edges;
+
+    always @(posedge dut.readsyn)
+        if (entry_watch && entry_readsyn_edge < 0)
+            entry_readsyn_edge = read_edges;
+
+    always @(posedge ready)
+        if (entry_watch && entry_ready_edge < 0) begin
+            entry_ready_edge = read_edges;
+            entry_ready_column = dut.col;
+        end
+
+    task automatic watch_entry();
+        entry_watch = 1'b1;
+        entry_precharge_edge = -1;
+        entry_readsyn_edge = -1;
+        entry_ready_edge = -1;
+    endtask
+
+    task automatic check_entry(input logic [3:0] column);
+        entry_watch = 1'b0;
+        entries_checked++;
+        if (entry_precharge_edge != frame_edge(0, 0) || entry_readsyn_edge != frame_edge(0, 1)
+            || entry_ready_edge != frame_edge(0, 2))
+            fail($sformatf("first frame after read entry: precharge, ReadSyn and READY at read edges %0d, %0d, %0d, expected %0d, %0d, %0d",
+                           entry_precharge_edge, entry_readsyn_edge, entry_ready_edge, frame_edge(0, 0),
+                           frame_edge(0, 1), frame_edge(0, 2)));
+        if (entry_ready_column !== column)
+            fail($sformatf("first READY after read entry on column %0d, A_COL was %0d", entry_ready_column, column));
+    endtask
 
     // HOST
     task automatic at_read_edge(input int edge_number);
@@ -234,6 +315,88 @@ module sequencer_bench;
         after_edges(2);
     endtask
 
+    // Reads three bits from column 0 after a read entry, and checks the entry's first frame
+    task automatic read_after_entry();
+        for (int bit_index = 0; bit_index < 3; bit_index++) begin
+            at_read_edge(frame_edge(bit_index, 2));
+            a_col = 4'(5 * (bit_index + 1));
+        end
+        at_read_edge(frame_edge(2, 3));
+        check_entry(4'd0);
+        mode = STANDBY;
+        after_edges(2);
+    endtask
+
+    // Leaves read in one cycle of a frame, or in the settle count, with no rising edge after the MODE change. An
+    // exit to erase writes the row again with the clock stopped, and an exit to standby only waits. Column 5 is the
+    // one sampled before the exit, and the entry after it asks for column 0.
+    task automatic exit_clock_stopped(input logic [3:0] row, input int cycle, input logic [1:0] other_mode,
+                                      input logic [15:0] word);
+        enter_read(row, 4'd5, 1, cycle);
+        mode = other_mode;
+        clock_running = 1'b0;
+        if (other_mode == ERASE) begin
+            if (word[0] == word[5])
+                fail("bench sequence error: the new word does not tell column 0 from column 5");
+            erase_program(row, word, 10e3);
+            stored[row] = word;
+        end else begin
+            #(20e3);
+        end
+
+        // Back to read with the clock still stopped after standby, and in a running clock after a write
+        a_col = 4'd0;
+        watch_entry();
+        if (other_mode == STANDBY) begin
+            mode = READ;
+            #(1e3);
+            clock_running = 1'b1;
+        end else begin
+            clock_running = 1'b1;
+            after_edges(2);
+            mode = READ;
+        end
+        read_after_entry();
+    endtask
+
+    // Leaves read for a few ns in one cycle of a frame, or in the settle count, with the clock running
+    task automatic brief_exit(input logic [3:0] row, input int cycle, input logic [1:0] other_mode);
+        din = stored[row];
+        enter_read(row, 4'd5, 0, cycle);
+        mode = other_mode;
+        #(5);
+        a_col = 4'd0;
+        watch_entry();
+        mode = READ;
+        read_after_entry();
+    endtask
+
+    // Leaves read in the same time step as the rising edge that would open the given cycle of frame 1
+    task automatic exit_at_edge(input logic [3:0] row, input int cycle);
+        enter_read(row, 4'd5, 0, 3);
+        wait (read_edges == frame_edge(1, cycle) - 1);
+        @(posedge clk);
+        mode = STANDBY;
+        after_edges(2);
+        a_col = 4'd0;
+        watch_entry();
+        mode = READ;
+        read_after_entry();
+    endtask
+
+    // MODE in read for a few ns in standby, between two edges and then across one
+    task automatic glitch_into_read();
+        mode = READ;
+        #(5);
+        mode = STANDBY;
+        after_edges(1);
+        #(PERIOD / 2);
+        mode = READ;
+        #(PERIOD / 2);
+        mode = STANDBY;
+        after_edges(2 * SETTLE);
+    endtask
+
     initial begin
         // power-up reset with the clock stopped
         #(100);
@@ -283,6 +446,25 @@ module sequencer_bench;
         for (int cycle = 0; cycle < 4; cycle++)
             reset_in_read(4'd3, cycle);
 
+        // READ EXIT WITH THE CLOCK STOPPED
+        // Every new word differs between columns 0 and 5, so a stale column at the first READY reads a wrong bit.
+        exit_clock_stopped(4'd9, -1, ERASE, 16'h5A3C);
+        exit_clock_stopped(4'd9, 0, ERASE, 16'hA5C3);
+        exit_clock_stopped(4'd3, 1, ERASE, 16'h1E01);
+        exit_clock_stopped(4'd3, 2, ERASE, 16'hE1FE);
+        exit_clock_stopped(4'd9, 3, ERASE, 16'h7720);
+        for (int cycle = -1; cycle < 4; cycle++)
+            exit_clock_stopped(4'd3, cycle, STANDBY, 16'h0000);
+
+        // SHORT EXITS, EXITS AT AN EDGE AND MODE GLITCHES
+        brief_exit(4'd9, -1, ERASE);
+        brief_exit(4'd9, 1, STANDBY);
+        brief_exit(4'd3, 2, PROGRAM);
+        exit_at_edge(4'd9, 0);
+        exit_at_edge(4'd9, 1);
+        exit_at_edge(4'd3, 2);
+        glitch_into_read();
+
         // a last full word after all of it
         read_row(4'd9, 1'b0, 16);
 
@@ -312,10 +494,14 @@ module sequencer_bench;
             fail($sformatf("bit period %0.3f to %0.3f ns, expected four clock periods", period_min, period_max));
         if (bits_checked < 150)
             fail($sformatf("only %0d bits were checked at READY", bits_checked));
+        if (entries_checked != 16)
+            fail($sformatf("%0d read entries were checked after an exit, the sequence has 16", entries_checked));
         $display("t_rec_ns = %0.3f", t_rec);
         $display("bit_period_ns = %0.3f", period_max);
         $display("bits_checked = %0d", bits_checked);
         $display("output_checks = %0d", checks);
+        $display("outside_read_checks = %0d", outside_checks);
+        $display("entries_checked = %0d", entries_checked);
         $display("failures = %0d", failures);
     endtask
 

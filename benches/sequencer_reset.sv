@@ -9,8 +9,12 @@ module sequencer_reset;
 `include "model_harness.svh"
 
     // CHECKS
-    logic [8:0] outputs;
+    // The sequencer's own flops are checked with the outputs, because the read entry synchroniser and the frame
+    // counters decide every later output.
+    logic [8:0]  outputs;
+    logic [15:0] state;
     assign outputs = {dut.pre_n, dut.readsyn, dut.rwl_en, dut.col, ready, dout};
+    assign state = {dut.sequencer.entry_sync, dut.sequencer.settle_count, dut.sequencer.framing, dut.sequencer.phase};
 
     bit armed = 1'b0;
     int unknown_outputs = 0;
@@ -20,10 +24,10 @@ module sequencer_reset;
         if (!armed)
             return;
         checks++;
-        if ($isunknown(outputs)) begin
+        if ($isunknown(outputs) || $isunknown(state)) begin
             unknown_outputs++;
-            $display("UNKNOWN t=%0.3f ns %s: pre_n %b readsyn %b rwl_en %b col %b ready %b dout %b", $realtime, when,
-                     dut.pre_n, dut.readsyn, dut.rwl_en, dut.col, ready, dout);
+            $display("UNKNOWN t=%0.3f ns %s: pre_n %b readsyn %b rwl_en %b col %b ready %b dout %b, sequencer state %b",
+                     $realtime, when, dut.pre_n, dut.readsyn, dut.rwl_en, dut.col, ready, dout, state);
         end
     endtask
 
@@ -41,16 +45,19 @@ module sequencer_reset;
     always @(negedge clk)
         check("at a falling edge");
 
-    always @(outputs) begin
+    always @(outputs or state) begin
         #0.001;
         check("after an output change");
     end
 
     initial begin
-        // power-up: reset asserted with the clock stopped, then held over running edges
+        // power-up: RST_N and MODE unknown, reset asserted with the clock stopped, then held over running edges
+        mode = 2'bxx;
         #(20);
         rst_n = 1'b0;
-        #(300);
+        #(100);
+        mode = STANDBY;
+        #(200);
         clock_running = 1'b1;
         after_edges(4);
         rst_n = 1'b1;
@@ -80,6 +87,21 @@ module sequencer_reset;
         #(PERIOD);
         clock_running = 1'b1;
         after_edges(9 + 4 * 4);
+        mode = STANDBY;
+        after_edges(4);
+
+        // read exit with the clock stopped in ReadSyn's cycle, a write without the clock, and a new entry
+        mode = READ;
+        after_edges(10);
+        mode = ERASE;
+        clock_running = 1'b0;
+        #(1e3);
+        mode = STANDBY;
+        #(1e3);
+        mode = READ;
+        #(1e3);
+        clock_running = 1'b1;
+        after_edges(9 + 4 * 2);
         mode = STANDBY;
         after_edges(4);
 

@@ -15,28 +15,51 @@ module read_sequencer #(
     output logic       ready
 );
 
-    localparam int COUNT_BITS = $clog2(SETTLE_CYCLES + 1) > 0 ? $clog2(SETTLE_CYCLES + 1) : 1;
+    localparam int SYNC_STAGES = 2;
+    localparam int COUNT_END = SETTLE_CYCLES - SYNC_STAGES;  // settle edges left after the synchroniser
+    localparam int COUNT_BITS = $clog2(COUNT_END + 1) > 0 ? $clog2(COUNT_END + 1) : 1;
     localparam logic [1:0] MODE_READ = 2'b01;
 
-    logic                  reading;
-    logic [COUNT_BITS-1:0] settle_count;  // settle cycles done since read entry
+    if (COUNT_END < 0) begin : settle_too_short
+        $error("SETTLE_CYCLES must cover the synchroniser stages");
+    end
+
+    logic                  read_clear_n;  // low in reset and whenever MODE is outside read
+    logic [1:0]            entry_sync;
+    logic                  entered;       // read entry seen by two clock edges
+    logic [COUNT_BITS-1:0] settle_count;  // settle edges done since the synchroniser
     logic                  framing;       // bit frames running
     logic [1:0]            phase;         // cycle within the bit
 
-    assign reading = (mode == MODE_READ);
+    // READ CLEAR
+    // MODE may leave read with the clock stopped, so the frame and the outputs are cleared asynchronously from the
+    // MODE decode. Only the first synchroniser stage can change at the release of this clear, because every other
+    // flop it clears waits for entered.
+    assign read_clear_n = rst_n && mode == MODE_READ;
+
+    // READ ENTRY SYNCHRONISER
+    always_ff @(posedge clk or negedge read_clear_n) begin
+        if (!read_clear_n)
+            entry_sync <= 2'b00;
+        else
+            entry_sync <= {entry_sync[0], 1'b1};
+    end
+
+    assign entered = entry_sync[1];
 
     // SETTLE AND FRAME COUNTERS
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // The two synchroniser edges are part of the settle, so the first frame still opens at the ninth edge.
+    always_ff @(posedge clk or negedge read_clear_n) begin
+        if (!read_clear_n) begin
             settle_count <= '0;
             framing      <= 1'b0;
             phase        <= 2'd0;
-        end else if (!reading) begin
+        end else if (!entered) begin
             settle_count <= '0;
             framing      <= 1'b0;
             phase        <= 2'd0;
         end else if (!framing) begin
-            if (settle_count == COUNT_BITS'(SETTLE_CYCLES)) begin
+            if (settle_count == COUNT_BITS'(COUNT_END)) begin
                 framing <= 1'b1;
                 phase   <= 2'd0;
             end else begin
@@ -52,17 +75,16 @@ module read_sequencer #(
     logic       starting;
     logic [1:0] next_phase;
 
-    assign starting   = reading && !framing && settle_count == COUNT_BITS'(SETTLE_CYCLES);
+    assign starting   = entered && !framing && settle_count == COUNT_BITS'(COUNT_END);
     assign next_phase = starting ? 2'd0 : phase + 2'd1;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge read_clear_n) begin
+        if (!read_clear_n) begin
             pre_n   <= 1'b1;
             readsyn <= 1'b0;
             rwl_en  <= 1'b0;
-            col     <= 4'd0;
             ready   <= 1'b0;
-        end else if (!reading || !(framing || starting)) begin
+        end else if (!entered || !(framing || starting)) begin
             pre_n   <= 1'b1;
             readsyn <= 1'b0;
             rwl_en  <= 1'b0;
@@ -71,7 +93,6 @@ module read_sequencer #(
             case (next_phase)
                 2'd0: begin
                     pre_n <= 1'b0;
-                    col   <= a_col;
                     ready <= 1'b0;
                 end
                 2'd1: begin
@@ -86,6 +107,16 @@ module read_sequencer #(
                 end
                 default: ;
             endcase
+        end
+    end
+
+    // COLUMN
+    // The column is held through a read exit and taken again at the next cycle 0, so it is cleared by reset alone.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            col <= 4'd0;
+        end else if (entered && (framing || starting) && next_phase == 2'd0) begin
+            col <= a_col;
         end
     end
 

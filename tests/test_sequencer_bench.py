@@ -61,6 +61,44 @@ def test_bench_catches_early_ready(tmp_path):
     assert re.search(r"^FAIL t=\S+ ns DOUT", ran.stdout, re.MULTILINE), ran.stdout
 
 
+def mutate(tree, old, new):
+    design = tree / "rtl" / "read_sequencer.sv"
+    text = design.read_text()
+    assert text.count(old) == 1, old
+    design.write_text(text.replace(old, new))
+
+
+def failing_bench(tmp_path, old, new):
+    """The bench on a copy of the RTL with one change; it must run to its end and count failures."""
+    tree = copy_tree(tmp_path / "tree")
+    mutate(tree, old, new)
+    ran = run_script(tree, "sequencer_bench.sh", tmp_path / "run")
+    assert ran.returncode == 0, ran.stdout + ran.stderr
+    assert figure(ran.stdout, "failures") > 0, ran.stdout
+    return ran
+
+
+def test_bench_catches_an_exit_that_waits_for_the_clock(tmp_path):
+    ran = failing_bench(tmp_path, "assign read_clear_n = rst_n && mode == MODE_READ;", "assign read_clear_n = rst_n;")
+    assert re.search(r"^FAIL t=\S+ ns RWL of row \d+ enabled \(rwl_en 1\) in MODE 10$", ran.stdout, re.MULTILINE), ran.stdout
+
+
+def test_bench_catches_a_column_cleared_at_the_exit(tmp_path):
+    # The exit may clear the frame and its outputs, and nothing else
+    ran = failing_bench(tmp_path,
+                        "always_ff @(posedge clk or negedge rst_n) begin\n        if (!rst_n) begin\n"
+                        "            col <= 4'd0;",
+                        "always_ff @(posedge clk or negedge read_clear_n) begin\n        if (!read_clear_n) begin\n"
+                        "            col <= 4'd0;")
+    assert "a sequencer output moved away from a rising clock edge" in ran.stdout, ran.stdout
+
+
+def test_bench_catches_a_frame_that_skips_the_settle(tmp_path):
+    ran = failing_bench(tmp_path, "assign entered = entry_sync[1];", "assign entered = 1'b1;")
+    assert re.search(r"^FAIL t=\S+ ns first frame after read entry: precharge, ReadSyn and READY at read edges 7, 8, 9, "
+                     r"expected 9, 10, 11$", ran.stdout, re.MULTILINE), ran.stdout
+
+
 def test_bench_fails_without_the_model(tmp_path):
     tree = copy_tree(tmp_path / "tree")
     (tree / "model" / "diet_sense_model.sv").unlink()
@@ -75,11 +113,19 @@ def test_reset_leaves_no_unknown_output(tmp_path):
     assert figure(ran.stdout, "unknown_outputs") == 0, ran.stdout
 
 
+def test_reset_test_catches_a_synchroniser_without_clear(tmp_path):
+    tree = copy_tree(tmp_path / "tree")
+    mutate(tree, "        if (!read_clear_n)\n            entry_sync <= 2'b00;\n        else\n", "")
+    ran = run_script(tree, "sequencer_reset.sh", tmp_path / "run")
+    assert ran.returncode == 0, ran.stdout + ran.stderr
+    assert figure(ran.stdout, "unknown_outputs") > 0, ran.stdout
+
+
 def test_reset_test_catches_a_column_without_reset(tmp_path):
     tree = copy_tree(tmp_path / "tree")
     design = tree / "rtl" / "read_sequencer.sv"
     text = design.read_text()
-    line = "            col     <= 4'd0;\n"
+    line = "            col <= 4'd0;\n"
     assert text.count(line) == 1
     design.write_text(text.replace(line, ""))
     ran = run_script(tree, "sequencer_reset.sh", tmp_path / "run")

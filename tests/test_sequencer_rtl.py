@@ -40,12 +40,47 @@ def test_testbench_catches_late_ready(tmp_path):
 
 def test_testbench_catches_short_settle(tmp_path):
     text = DESIGN.read_text()
-    target = "settle_count == COUNT_BITS'(SETTLE_CYCLES)) begin"
+    target = "settle_count == COUNT_BITS'(COUNT_END)) begin"
     assert target in text
     broken = tmp_path / "short_settle.sv"
-    broken.write_text(text.replace(target, "settle_count == COUNT_BITS'(SETTLE_CYCLES - 1)) begin", 1))
+    broken.write_text(text.replace(target, "settle_count == COUNT_BITS'(COUNT_END - 1)) begin", 1))
     output = run_testbench(tmp_path, broken)
     assert "PASS read_sequencer_tb" not in output, output
+
+
+def mutate(tmp_path, name, old, new):
+    text = DESIGN.read_text()
+    assert text.count(old) == 1, old
+    broken = tmp_path / f"{name}.sv"
+    broken.write_text(text.replace(old, new))
+    return broken
+
+
+def test_testbench_catches_exit_waiting_for_a_clock(tmp_path):
+    # Without the clear from the MODE decode, the frame and its outputs stay as they were when the clock stopped.
+    broken = mutate(tmp_path, "exit_on_reset_only", "assign read_clear_n = rst_n && mode == MODE_READ;",
+                    "assign read_clear_n = rst_n;")
+    output = run_testbench(tmp_path, broken)
+    assert "FAILED read_sequencer_tb" in output, output
+    assert re.search(r"^FAIL t=\S+ ns unit 0 not idle after the exit to erase", output, re.M), output
+
+
+def test_testbench_catches_a_one_stage_synchroniser(tmp_path):
+    # One stage fewer opens the first frame an edge early, so both synchroniser edges must be in the settle count.
+    broken = mutate(tmp_path, "one_stage", "assign entered = entry_sync[1];", "assign entered = entry_sync[0];")
+    output = run_testbench(tmp_path, broken)
+    assert "FAILED read_sequencer_tb" in output, output
+
+
+def test_settle_shorter_than_the_synchroniser_is_refused(tmp_path):
+    source = tmp_path / "short.sv"
+    source.write_text("module short_settle;\n    logic clk, rst_n, pre_n, readsyn, rwl_en, ready;\n"
+                      "    logic [1:0] mode;\n    logic [3:0] a_col, col;\n"
+                      "    read_sequencer #(.SETTLE_CYCLES(1)) dut (.*);\nendmodule\n")
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "short.vvp"), str(DESIGN), str(source)],
+                           capture_output=True, text=True, timeout=120)
+    assert built.returncode != 0
+    assert "SETTLE_CYCLES must cover the synchroniser stages" in built.stdout + built.stderr
 
 
 def test_time_precision_is_fine_enough_for_cosimulation():

@@ -20,8 +20,8 @@ export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v40.lib
 export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
-# Synthesis gives about 90 cells (840 um2), and port buffers, taps and hold delays bring that to 1,200 um2. A 60 um
-# square takes three straps of the stock grid on met4 and three on met5, and ends with half of the rows filled.
+# Synthesis gives about 60 cells (680 um2), and port buffers, taps and hold delays bring that to about 970 um2. A
+# 60 um square takes three straps of the stock grid on met4 and three on met5, and ends with 40 % of the core filled.
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.74 54.40
 export PLACE_DENSITY = 0.55

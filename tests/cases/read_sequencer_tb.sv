@@ -31,7 +31,9 @@ module read_sequencer_tb;
 
     int settle [2] = '{8, SHORT_SETTLE};
 
-    always #(PERIOD / 2) clk = ~clk;
+    // The host may stop the clock, which then stays low
+    bit clock_on = 1'b1;
+    always #(PERIOD / 2) clk = clock_on ? ~clk : 1'b0;
 
     // REFERENCE MODEL
     int   errors = 0;
@@ -81,6 +83,22 @@ module read_sequencer_tb;
         end
     end
 
+    // Leaving read ends the frame at once, clock or not
+    always @(mode)
+        if (mode != 2'b01)
+            edges_in_read = -1;
+
+    task automatic expect_idle(string when);
+        for (int unit = 0; unit < 2; unit++) begin
+            checks++;
+            if (pre_n[unit] !== 1'b1 || readsyn[unit] !== 1'b0 || rwl_en[unit] !== 1'b0 || ready[unit] !== 1'b0) begin
+                errors++;
+                $display("FAIL t=%0.3f ns unit %0d not idle %s: pre_n %b readsyn %b rwl_en %b ready %b", $realtime, unit,
+                         when, pre_n[unit], readsyn[unit], rwl_en[unit], ready[unit]);
+            end
+        end
+    endtask
+
     // Compare a quarter period after each edge, away from both the edge and any stimulus change.
     always @(posedge clk) begin
         #(PERIOD / 4);
@@ -123,9 +141,11 @@ module read_sequencer_tb;
         end
     end
 
+    // A read exit or a reset may cut ReadSyn short
     always @(negedge readsyn[0]) begin
         readsyn_fall = $realtime;
-        if (readsyn_pulses > 0 && readsyn_fall - readsyn_rise < PERIOD - 0.001 || readsyn_fall - readsyn_rise > PERIOD + 0.001) begin
+        if (readsyn_pulses > 0 && rst_n && mode == 2'b01
+            && (readsyn_fall - readsyn_rise < PERIOD - 0.001 || readsyn_fall - readsyn_rise > PERIOD + 0.001)) begin
             errors++;
             $display("FAIL ReadSyn high for %0.3f ns", readsyn_fall - readsyn_rise);
         end
@@ -226,6 +246,38 @@ module read_sequencer_tb;
         first_rise_seen = 1'b0;
         entry_time = $realtime;  // mode is still read, so the settle starts from the reset release
         wait_cycles(settle[0] + 4 * 3);
+
+        // leave read in ReadSyn's cycle with the clock stopped at once, write without the clock, and read again
+        @(posedge readsyn[0]);
+        #(PERIOD / 4);
+        mode = 2'b10;
+        clock_on = 1'b0;
+        #1;
+        expect_idle("after the exit to erase");
+        #(PERIOD * 10);
+        expect_idle("in erase");
+        mode = 2'b00;
+        #(PERIOD * 3);
+        mode = 2'b11;
+        #(PERIOD * 10);
+        expect_idle("in program");
+        mode = 2'b00;
+        #(PERIOD * 3);
+        expect_idle("in standby");
+        clock_on = 1'b1;
+        wait_cycles(2);
+        expect_idle("with the clock running in standby");
+        pulses_before = readsyn_pulses;
+        first_rise_seen = 1'b0;
+        a_col = 4'd0;
+        mode = 2'b01;
+        entry_time = $realtime;
+        wait_cycles(settle[0]);
+        read_bits(3, 0);
+        if (readsyn_pulses != pulses_before + 3) begin
+            errors++;
+            $display("FAIL %0d ReadSyn pulses in 3 bits after the write", readsyn_pulses - pulses_before);
+        end
 
         if (checks < 500) begin
             errors++;
