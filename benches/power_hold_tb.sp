@@ -37,6 +37,13 @@ run
 let vpp_half = v(vpp_value)[0] / 2
 let vdd_half = v(vdd_value)[0] / 2
 
+* A failed measure keeps its old value, so every figure starts at one that no measure gives and the run stops if a
+* figure still holds it.
+set figures = ( hold_vdd0 erase_vdd0 program_vdd0 hold_lag_max vdd_release vdd_program_on erase_before_good hold_good program_level erase_in_program erase_level program_in_erase idd_standby ipp_standby idd_read ipp_read vdd_hold_set hold_dip program_dip erase_dip hold_after_dip hold_vpp_off idd_read_vpp_off ipp_read_vpp_off )
+foreach name $figures
+  let $name = -1e30
+end
+
 * VPP first, VDD at 0
 meas tran hold_vdd0 find v(hold) at=150u
 meas tran erase_vdd0 find v(erase) at=150u
@@ -73,6 +80,19 @@ meas tran hold_after_dip find v(hold) at=1880u
 meas tran hold_vpp_off find v(hold) at=2250u
 meas tran idd_read_vpp_off avg i(vdd_supply) from=2200u to=2300u
 meas tran ipp_read_vpp_off avg i(vpp_supply) from=2200u to=2300u
+
+foreach name $figures
+  if $name < -1e29
+    echo "power_hold_tb: no value for $name"
+    quit 1
+  end
+end
+
+* hold against its own supply, for runs away from VPP 5.0 V
+let vpp_value_now = v(vpp_value)[0]
+let hold_vdd0_drop = vpp_value_now - hold_vdd0
+let hold_dip_drop = vpp_value_now - hold_dip
+print hold_vdd0_drop hold_dip_drop
 
 let idd_standby_na = -1e9 * idd_standby
 let ipp_standby_na = -1e9 * ipp_standby

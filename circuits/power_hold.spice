@@ -1,26 +1,50 @@
 .subckt power_hold vdd vss vpp mode1 mode0 erase program hold sl busy_n
 
-* VDD SENSE STRING
-* Four diodes and a pMOS gated by VDD share VPP - VDD, so each device sits near 0.64 V and the
-* string leaks well under 1 nA once VDD is up. When VDD falls, every device gains (VDD drop)/5.
-* Each device sits in its own well, tied to its source, so all five share one threshold
-xd1 s1 s1 vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to cut the string current at ff
-xd2 s2 s2 s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xd1
-xd3 s3 s3 s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xd1
-xd4 s4 s4 s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xd1
-xsense sense vdd s4 s4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches the diodes so each takes a fifth
+* VDD-GOOD REFERENCE
+* A ladder of thick nMOS diodes divides VPP. Every diode is the same device type at the same current, so the levels
+* on the ladder follow VPP and cancel the nMOS threshold. Each of the six long diodes sits in its own p-well over deep
+* n-well, tied to its source, so that none sees body effect. The replica between bias and level is the twin of xsense
+* and shares its substrate well.
+* The ladder carries only tens of pA at 0 C, so MIM capacitors across the elements, sized against each element's
+* drop, set the levels while VPP ramps and keep xsense's gate charge from moving bias when VDD moves.
+xladder_top ladder_top ladder_top vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror reference, twin of one xload copy
+xladder1 ladder_top ladder_top ladder_1 ladder_1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, keeps the standby current under 5 nA at sf, 70 C, VPP 5.25 V
+xladder2 ladder_1 ladder_1 ladder_2 ladder_2 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xladder1
+xladder3 ladder_2 ladder_2 ladder_3 ladder_3 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xladder1
+xladder4 ladder_3 ladder_3 bias bias sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xladder1
+xreplica bias bias level vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same size and well as xsense
+xladder5 level level ladder_5 ladder_5 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ longer than xladder1, lifts level about 40 mV
+xladder6 ladder_5 ladder_5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xladder5
+xcap_top vpp ladder_top sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ about 90 fF, 0.68 V drop
+xcap1 ladder_top ladder_1 sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4 $ about 110 fF, 0.56 V drop
+xcap2 ladder_1 ladder_2 sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4 $ as xcap1
+xcap3 ladder_2 ladder_3 sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4 $ as xcap1
+xcap4 ladder_3 bias sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4 $ as xcap1
+xcap_replica bias level sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ about 70 fF, 0.88 V drop
+xcap5 level ladder_5 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ about 100 fF, 0.60 V drop
+xcap6 ladder_5 vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ as xcap5
 
-* VDD PULL-DOWN
-* The diode under the VDD-gated nMOS lets the string win below about 1.0 V, two nMOS thresholds.
-xgate sense vdd tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, nA suffice against the string
-xtail tail tail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, sets the second threshold
+* VDD SENSE
+* xsense has its source at VDD and its gate one replica drop above level. It starts to sink xload's current once VDD
+* falls to about level, less the offset of the 12:1 current ratio, and draws nothing from VPP while VDD is well
+* above that. Its p-well is tied to VSS, not to its source, because compare falls below VDD once VPP is removed.
+xload load_source ladder_top vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 m=12 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ twelve ladder currents, only while xsense conducts
+xload_cascode compare ladder_1 load_source load_source sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hides xload's drains from compare
+xsense compare bias vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ twin of xreplica
+xlow_p low_supply compare vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small gate on compare
+xlow_n low_supply compare vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xgood_vpp_p supply_good low_supply vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xgood_vpp_n supply_good low_supply vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * HOLD LATCH
-* The string sets the latch while VDD is low, VDD itself resets it, so neither state draws current.
-xlatch_pa set hold_raw vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, a few uA even at Vsg = 5 V
-xlatch_pb hold_raw set vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xlatch_pa
-xlatch_na set sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ driven by the string node, several volts when VDD is low
-xlatch_nb hold_raw vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, its ratio to xlatch_pb sets the rising trip near 1.1 V
+* The latch turns the sense into a full VPP swing. Its weaker set side makes it power up holding, and the release
+* path needs VDD as well, so nothing releases the hold while VDD is absent.
+xlatch_pa1 set_mid hold_raw vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ two in series, half of xlatch_pb
+xlatch_pa2 set hold_raw set_mid vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xlatch_pa1
+xlatch_pb hold_raw set vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, a few uA even at Vsg = 5 V
+xlatch_na set low_supply vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats the two-pMOS stack with margin
+xlatch_nb hold_raw supply_good reset_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, with xlatch_nc sinks 55 uA against 3.4 uA of xlatch_pb at VDD 1.0 V, ss, 0 C
+xlatch_nc reset_mid vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xlatch_nb, gate at VDD level
 
 * HOLD BUFFER
 xhold_p1 hold_n hold_raw vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives one gate

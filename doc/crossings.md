@@ -21,6 +21,8 @@ extracted layouts (capacitance only), and the drivers and the power hold from th
   at 0.98 V or above, programmed at 0.135 V or below) and to the 5.5 V rating of Mr's gate.
 - The row driver, column driver and power hold benches had no rows. Their rows are new and belong to this
   configuration alone. Each row gives its reason, and levels that should sit at VSS are bounded on both sides.
+- The power hold also has its VPP current in standby (at most 10 nA), hold against VPP for runs away from VPP
+  5.0 V, and the dip trip against the lowest VDD at which the drivers still hold their write levels (0.91 V).
 - The column, the sense amplifier and the reference branch keep the rows of their own configurations
   (erased_read_current, decision_delay, ref_static). The crossing fixes the supply and the temperature, so the
   column row carries no sweep, and ref_static is taken at every crossing, not at ff alone.
@@ -31,8 +33,9 @@ figures are the tt column of the tables below.
 
 One bench measure was changed. In the row driver bench, t_erase_on waited for the unselected CG to reach a fixed
 3.8 V. The erase-inhibit rail now sits two diode drops under VPP (3.19 V at tt), so that measure found nothing even at
-tt and voided the run. It now waits for 90 % of the rail level that the bench measures. No other bench was changed,
-and no figure had to be added to the column driver and power hold benches.
+tt and voided the run. It now waits for 90 % of the rail level that the bench measures. The power hold bench later
+gained hold_vdd0_drop and hold_dip_drop (hold against VPP), and it now stops the run when a measure fails, because a
+failed measure keeps its old value.
 
 The window of row_inhibit_drop was set from a static coupling sweep of one bit cell at tt (plain ngspice on a
 scratch deck, not kept). A crept erased bit at 1.48 V reaches 5.48 V on FG with CG at 4.6 V and TG at 5.25 V, and
@@ -46,9 +49,12 @@ bound, fs_hot_low would have been listed as a miss.
 
 The figures are from `signoff sim`, one bench and one crossing at a time, with the command given above each table
 (CROSSING is the column's name). `make crossings` repeated the whole set in one run and printed the same figures,
-line for line. Of the 68 rows, 65 are met at every crossing and 3 miss at one crossing each. The 20 column driver rows first
-had no figure at ff_cold_low and were met once the bench ran with Gear integration (below). The column figures are from the layout of commit 5baadc6 (column.gds with
-SHA-256 beginning 8af45c4a67a1). The column driver's ff_cold_low column is from the rerun under Gear integration.
+line for line. Of the 68 rows, 65 were met at every crossing and 3, all of the power hold, missed at one crossing
+each. With the power hold mended the configuration has 72 rows, and one run met all 72 (`signoff run
+signoff/crossings/crossings.toml --only spec -j 2 --out build/h2_crossings`). The 20 column driver rows first had no
+figure at ff_cold_low and were met once the bench ran with Gear integration (below). The column figures are from the
+layout of commit 5baadc6 (column.gds with SHA-256 beginning 8af45c4a67a1). The column driver's ff_cold_low column is
+from the rerun under Gear integration.
 
 ### cell_window
 
@@ -118,30 +124,53 @@ SHA-256 beginning 8af45c4a67a1). The column driver's ff_cold_low column is from 
 
 ### power_hold_tb
 
-`signoff sim signoff/crossings/crossings.toml power_hold_tb --corner CROSSING --out build/crossings_CROSSING_power_hold_tb`
+The crossing columns are from `signoff run signoff/crossings/crossings.toml --only spec -j 2 --out build/h2_crossings`
+and the tt column from `signoff sim build/h2_cfg/five.toml power_hold_tb --corner tt --out build/h2_sweep_final/tt_5.0`
+(a scratch copy of this configuration with the five sign-off corners, not committed), all with the mended block.
 
 | row | figure | unit | limit | tt | ss_hot_high | ff_cold_low | fs_hot_low | sf_cold_high |
 |---|---|---|---|---|---|---|---|---|
 | hold_vdd_low | hold_vdd0 | V | 4.9 to 5.1 | 5 | 5 | 5 | 5 | 5 |
-| hold_program_vdd_low | program_vdd0 | V | -0.1 to 0.1 | -1.7e-11 | 1.7e-12 | -1.8e-11 | -1.9e-13 | -1.1e-11 |
-| hold_erase_vdd_low | erase_vdd0 | V | -0.1 to 0.1 | -3.4e-11 | 8.2e-12 | -3.8e-11 | 6.3e-16 | -2.4e-11 |
-| hold_tracks_vpp | hold_lag_max | V | -0.1 to 0.5 | 0.001804 | 3.1e-04 | 0.001709 | 4.4e-04 | 0.004993 |
-| hold_release | vdd_release | V | 0.8 to 1.3 | 1.076 | 1.126 | 1.026 | 1.281 | 0.9646 |
-| hold_erase_on_ramp | erase_before_good | V | -0.1 to 0.1 | 0.004683 | 0.005604 | 0.004551 | 0.03944 | 0.004848 |
-| hold_released | hold_good | V | -0.1 to 0.1 | 9.2e-09 | 2.8e-06 | 1.2e-06 | -9.1e-07 | -1.8e-06 |
+| hold_program_vdd_low | program_vdd0 | V | -0.1 to 0.1 | -1.6e-11 | 1.6e-12 | -1.8e-11 | -2.7e-13 | -1.1e-11 |
+| hold_erase_vdd_low | erase_vdd0 | V | -0.1 to 0.1 | -3.3e-11 | 7.8e-12 | -3.7e-11 | -1.0e-15 | -2.4e-11 |
+| hold_tracks_vpp | hold_lag_max | V | -0.1 to 0.5 | 0.001726 | 4.1e-04 | 0.001704 | 8.5e-04 | 0.005011 |
+| hold_release | vdd_release | V | 0.8 to 1.3 | 1.13 | 1.121 | 1.134 | 1.152 | 1.102 |
+| hold_erase_on_ramp | erase_before_good | V | -0.1 to 0.1 | 0.00468 | 0.005599 | 0.004551 | 0.03943 | 0.004848 |
+| hold_released | hold_good | V | -0.1 to 0.1 | -1.5e-06 | 4.8e-06 | -1.2e-06 | -3.2e-06 | -1.1e-06 |
 | hold_program | program_level | V | ≥ 1.35 | 1.8 | 1.95 | 1.4 | 1.4 | 1.95 |
 | hold_erase | erase_level | V | ≥ 1.35 | 1.8 | 1.95 | 1.4 | 1.4 | 1.95 |
 | hold_erase_in_program | erase_in_program | V | -0.1 to 0.1 | 1.1e-08 | 3.7e-08 | 3.5e-09 | 1.7e-07 | 1.7e-08 |
 | hold_program_in_erase | program_in_erase | V | -0.1 to 0.1 | 6.2e-07 | 1.0e-07 | -2.8e-06 | -1.3e-06 | -3.7e-07 |
-| hold_dip_trip | vdd_hold_set | V | 0.8 to 1.3 | 1.031 | 1.09 | 0.9807 | 1.282 | 0.6329 **fail** |
+| hold_dip_trip | vdd_hold_set | V | 0.8 to 1.3 | 1.057 | 1.065 | 1.062 | 1.097 | 1.034 |
 | hold_in_dip | hold_dip | V | 4.9 to 5.1 | 5 | 5 | 5 | 5 | 5 |
-| hold_program_in_dip | program_dip | V | -0.1 to 0.1 | 1.8e-04 | 1.1e-04 | 2.3e-04 | 6.3e-05 | 0.002035 |
-| hold_erase_in_dip | erase_dip | V | -0.1 to 0.1 | 6.2e-06 | 2.8e-05 | 3.4e-06 | 0.001246 | 6.3e-07 |
-| hold_after_dip | hold_after_dip | V | -0.1 to 0.1 | -2.0e-06 | 3.6e-06 | -1.2e-06 | 1.9e-06 | 8.2e-09 |
-| hold_vpp_off | hold_vpp_off | V | -0.1 to 0.1 | -0.00391 | -0.003358 | -0.004125 | -0.007499 | -1.9e-04 |
-| hold_standby_current | static_standby_na | nA | ≤ 100 | 0.7411 | 1.624 | 1.98 | 7420 **fail** | 0.1281 |
-| hold_read_current | static_read_na | nA | ≤ 100 | 0.7443 | 1.634 | 1.98 | 7420 **fail** | 0.1354 |
-| hold_read_vpp_off_current | static_read_vpp_off_na | nA | ≤ 100 | 0.04374 | 0.09026 | 0.02369 | 0.2302 | 0.06697 |
+| hold_program_in_dip | program_dip | V | -0.1 to 0.1 | 6.5e-05 | 4.7e-05 | 2.6e-04 | 9.5e-05 | 4.6e-04 |
+| hold_erase_in_dip | erase_dip | V | -0.1 to 0.1 | 6.4e-06 | 2.7e-05 | 3.3e-06 | 0.001246 | 6.2e-07 |
+| hold_after_dip | hold_after_dip | V | -0.1 to 0.1 | -3.9e-06 | -3.6e-06 | 1.2e-06 | -1.2e-05 | 1.3e-06 |
+| hold_vpp_off | hold_vpp_off | V | -0.1 to 0.1 | -0.00398 | -0.003395 | -0.004221 | -0.0076 | -1.9e-04 |
+| hold_standby_current | static_standby_na | nA | ≤ 100 | 0.2397 | 0.5126 | 0.1682 | 0.4913 | 0.2907 |
+| hold_read_current | static_read_na | nA | ≤ 100 | 0.2429 | 0.5233 | 0.1686 | 0.5332 | 0.2979 |
+| hold_read_vpp_off_current | static_read_vpp_off_na | nA | ≤ 100 | 0.04215 | 0.08889 | 0.02176 | 0.227 | 0.06563 |
+| hold_standby_vpp_current | ipp_standby_na | nA | ≤ 10 | 0.1977 | 0.4342 | 0.1439 | 0.3116 | 0.2313 |
+| hold_vdd_low_drop | hold_vdd0_drop | V | -0.1 to 0.1 | 0 | 0 | 0 | 0 | 0 |
+| hold_dip_drop | hold_dip_drop | V | -0.1 to 0.1 | 0 | -3.0e-06 | 0 | 0 | -3.0e-06 |
+| hold_dip_before_driver_loss | vdd_hold_set | V | ≥ 0.91 | 1.057 | 1.065 | 1.062 | 1.097 | 1.034 |
+
+The power hold bench also ran at the five sign-off corners and the four crossings at VPP 4.75, 5.0 and 5.25 V
+(`signoff sim CONFIG power_hold_tb --corner C --at vpp=V --out build/h2_sweep_final/C_V`, CONFIG being the scratch
+five-corner copy or this configuration). Every power hold row was met in all 27 runs, except that hold_vdd_low and
+hold_in_dip, whose limits assume VPP 5.0 V, were replaced away from 5.0 V by hold_vdd_low_drop and hold_dip_drop.
+
+| corner | release at VPP 4.75 / 5.0 / 5.25 V | dip trip at VPP 4.75 / 5.0 / 5.25 V | VPP standby at 5.25 V (nA) |
+|---|---|---|---|
+| tt | 1.080 / 1.130 / 1.184 | 0.989 / 1.057 / 1.125 | 0.30 |
+| ss | 1.187 / 1.162 / 1.197 | 0.942 / 1.018 / 1.093 | 0.08 |
+| ff | 1.068 / 1.121 / 1.180 | 1.027 / 1.092 / 1.157 | 2.35 |
+| sf | 1.029 / 1.089 / 1.148 | 1.007 / 1.070 / 1.133 | 4.31 |
+| fs | 1.082 / 1.155 / 1.229 | 0.922 / 1.016 / 1.096 | 0.07 |
+| ss_hot_high | 1.063 / 1.121 / 1.175 | 1.000 / 1.065 / 1.130 | 0.64 |
+| ff_cold_low | 1.082 / 1.134 / 1.187 | 0.992 / 1.062 / 1.131 | 0.22 |
+| fs_hot_low | 1.096 / 1.152 / 1.208 | 1.030 / 1.097 / 1.163 | 0.50 |
+| sf_cold_high | 1.058 / 1.102 / 1.155 | 0.962 / 1.034 / 1.103 | 0.35 |
 
 ### column_cell
 
@@ -185,33 +214,15 @@ row 3 was programmed to all zeros (8 bit errors). There program follows SL, so n
 long step crossed it. macro_rw now runs with Gear integration throughout, and the latch held in a rerun of that
 case.
 
-### Power hold at fs_hot_low: 7.42 uA from VPP
+### Power hold: trip moved with sf and fs, mended
 
-With VDD at 1.4 V and VPP on, the power hold draws 7.42 uA from VPP in standby and in read, against 0.74 nA at tt.
-A probe of the same deck at 950 us shows the VDD-sense node at 2.04 V, the latch's set node at 15 mV and hold_raw
-at 0.26 V. At the lowest legal supply the string already reports VDD as low. The latch is then held between its set
-path and the VDD-gated nMOS, and hold stays released only because that nMOS wins the ratio, which it does down to
-1.28 V. The current is five times the macro's read-current limit whenever the host keeps VPP up in read, and the
-release has 120 mV of margin.
-
-### Power hold at sf_cold_high: hold sets at 0.63 V in a dip
-
-In the VDD dip from 1.95 V with VPP held, hold rises only when VDD reaches 0.63 V (1.03 V at tt). The probe shows
-the sense node at 0.24 V with VDD at 0.86 V (2.08 V at 0.83 V at tt), because the pMOS string is slow and cold
-while the VDD-gated pull-down is fast. Between 1.3 V and 0.63 V a write that is in progress keeps CG at VPP while
-SL, at VDD, sags under it. The cell bench at this crossing gives Mr's gate 3.77 V at VPP 5.0 V and 4.19 V at 5.25 V
-during program with SL at 1.95 V, so FG sits near 5.72 V and 6.14 V. With SL at 0.63 V Mr's gate would then reach
-about 5.1 V and 5.5 V. That is an estimate and was not simulated.
-
-### Likely mend for the power hold
-
-Both power hold misses have one cause. The trip compares a pMOS string, whose current grows with VPP less VDD, with
-a VDD-gated nMOS pull-down, so sf and fs move it in opposite directions. The supply at which the string reports VDD
-as low spans 0.63 V at sf_cold_high to above 1.4 V at fs_hot_low. We think the mend is a trip set by the nMOS
-alone, for example a fixed current of a few nA from a long pMOS in place of the string's VPP-dependent current, so
-that neither the pMOS corner nor VPP moves it. This was not simulated. The circuit belongs to
-circuits/power_hold.spice, and after a change the power hold bench must be rerun at fs_hot_low and sf_cold_high and
-power_up at the sign-off corners.
+Before the mend, the power hold drew 7.42 uA from VPP at fs_hot_low in standby and in read (0.74 nA at tt), with hold
+released at 1.281 V on the ramp, and at sf_cold_high a VDD dip set hold only at 0.63 V. The trip compared a string
+of pMOS on VPP with a VDD-gated nMOS pull-down, so sf and fs moved it in opposite directions. The trip is now set by
+a ladder of matched nMOS on VPP and an nMOS twin of one ladder element whose source is at VDD. At fs_hot_low the block
+now draws 0.31 nA from VPP in standby and releases at 1.152 V, and at sf_cold_high a dip sets hold at 1.034 V. The
+failure note 'Power hold VDD-good trip across the process crossings' gives the cause, the fix, the lowest VDD at
+which the drivers keep their levels and the runs.
 
 ## Thin margins
 
@@ -223,7 +234,6 @@ These rows are met with little to spare:
 - row_inhibit_drop: 1.28 V at fs_hot_low and 2.19 V at sf_cold_high, in a window of 0.8 to 2.3 V. The cell bench
   holds its inhibited CG at 1.6 V under VPP, so its gate-stress figure does not cover fs_hot_low. With the
   coupling of the sweep above, the 0.32 V higher CG puts that bit near 5.0 V at VPP 5.25 V (estimate).
-- hold_release: 1.281 V at fs_hot_low, against 1.3 V.
 - cell_programmed_level: 0.120 V at ff_cold_low, against 0.135 V.
 - ref_static: 4.2 nA at fs_hot_low. The specification sets this row at ff only.
 
@@ -248,10 +258,12 @@ at fs (`--out build/xmrw_fs`).
 ## Not covered
 
 The rows are taken at nominal devices, with no mismatch sample. VPP is 5.0 V in every block bench except the cell
-bench, which also writes at 4.75 and 5.25 V. The sense margin, read-word, read-current and power-up benches are not
-block benches and were not run at the crossings.
+bench, which also writes at 4.75 and 5.25 V, and the power hold bench, run once more at both ends (above). The sense
+margin, read-word, read-current and power-up benches are not block benches and were not run at the crossings.
 
 ## CPU time
 
-`make crossings` took 5.3 CPU minutes (311 s user and 7 s system) and 2 min 40 s on two cores. The row driver
-bench takes the most, about 30 to 50 s a crossing on a shared machine.
+`make crossings` took 5.3 CPU minutes (311 s user and 7 s system) and 2 min 40 s on two cores. The row driver bench
+takes the most, about 30 to 50 s a crossing on a shared machine. The run with the mended power hold
+(build/h2_crossings) took 14.7 CPU minutes (874 s user and 11 s system) and 7 min 28 s on two cores, on a machine
+shared with other runs. The power hold bench takes 2.9 to 3.6 CPU s a run.
