@@ -1,4 +1,5 @@
-"""Parameters of the macro model from the block characterisation, and its access time against the transistors."""
+"""Parameters of the macro model from the block characterisation, its access time against the transistors, and the
+unselected columns of the two decks against the extracted column."""
 
 import argparse
 import math
@@ -15,6 +16,12 @@ BLOCK_FIGURES = ("v_pre_v", "v_trip_v", "iref_na", "leak_pa", "t_zero_ns")
 READS = 4
 READ_DECK = pathlib.Path(__file__).resolve().parent / "read_word.sp"
 
+UNSELECTED = 15
+SBL_NEIGHBOURS = ("csel", "cseln", "rbl", "vdd")  # sbl's other wire is lumped to vss
+LOAD_TOLERANCE = 0.01
+SELECT_GEOMETRY = ("w", "l", "ad", "as", "pd", "ps")
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
 
 def figure(text, name):
     """The last value printed as 'name = number'; a missing or garbled figure is an error."""
@@ -25,6 +32,94 @@ def figure(text, name):
     if not math.isfinite(value):
         raise ValueError(f"figure {name} is {values[-1]}")
     return value
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def device(fields):
+    """A four-terminal device line: its model name and its numeric parameters."""
+    parameters = {key: spice_number(value) for key, value in (item.split("=") for item in fields[6:] if "=" in item)}
+    return {"model": fields[5], **parameters}
+
+
+def column_load(netlist):
+    """Wire that one extracted column puts on the macro's shared nets while it is not selected, in farads, and the
+    geometry of its select pair (nMOS on csel, pMOS on cseln)."""
+    body = re.search(r"^\.subckt\s+column\s.*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise ValueError("no subcircuit column in the netlist")
+    load = dict.fromkeys(SBL_NEIGHBOURS + ("vss", "rbl_wire", "sl"), 0.0)
+    selects = {}
+    for line in body.group(0).lower().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].startswith("c") and len(fields) >= 4:
+            ends, value = fields[1:3], spice_number(fields[3])
+            if "sbl" in ends:
+                other = ends[1] if ends[0] == "sbl" else ends[0]
+                load[other if other in SBL_NEIGHBOURS else "vss"] += value
+            elif "rbl" in ends:
+                load["rbl_wire"] += value
+            if "sl" in ends:
+                load["sl"] += value
+        elif fields[0].startswith("x") and len(fields) > 5 and fields[2] in ("csel", "cseln") and "sbl" in fields[1:4]:
+            selects[fields[2]] = device(fields)
+    if sorted(selects) != ["csel", "cseln"]:
+        raise ValueError("the column has no select pair on csel and cseln")
+    if load["sl"] <= 0 or load["rbl_wire"] <= 0:
+        raise ValueError("the column has no extracted wire on SL or RBL")
+    return load, selects
+
+
+def deck_load(deck):
+    """The unselected columns of a bench: its cothers_* capacitors in farads and its xothers_n and xothers_p."""
+    load, selects = {}, {}
+    for line in deck.lower().splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0].startswith("cothers_"):
+            load[fields[0][len("cothers_"):]] = spice_number(fields[3])
+        elif len(fields) > 5 and fields[0] in ("xothers_n", "xothers_p"):
+            selects["csel" if fields[0] == "xothers_n" else "cseln"] = device(fields)
+    return load, selects
+
+
+def check_load(netlist, decks):
+    """Every deck's unselected columns must be fifteen extracted columns: each capacitor within 1 %, and the select
+    pair with the extracted geometry and m=15."""
+    column, column_selects = column_load(netlist)
+    problems = []
+    for name, text in decks:
+        load, selects = deck_load(text)
+        for key, value in column.items():
+            expected = UNSELECTED * value
+            if key not in load:
+                problems.append(f"{name}: no cothers_{key}")
+            elif abs(load[key] - expected) > LOAD_TOLERANCE * expected:
+                problems.append(f"{name}: cothers_{key} is {load[key] * 1e15:.5g} fF, fifteen extracted columns give "
+                                f"{expected * 1e15:.5g} fF")
+        for gate, geometry in column_selects.items():
+            select = selects.get(gate)
+            if select is None:
+                problems.append(f"{name}: no select device on {gate}_off")
+                continue
+            if select["model"] != geometry["model"]:
+                problems.append(f"{name}: the select device on {gate}_off is {select['model']}, the extracted column's "
+                                f"{geometry['model']}")
+            if select.get("m") != UNSELECTED:
+                problems.append(f"{name}: the select device on {gate}_off is not m={UNSELECTED}")
+            for key in SELECT_GEOMETRY:
+                if key not in select or abs(select[key] - geometry[key]) > 1e-6 * max(1.0, abs(geometry[key])):
+                    problems.append(f"{name}: the select device on {gate}_off has {key}={select.get(key)}, the "
+                                    f"extracted column {geometry.get(key)}")
+    if problems:
+        raise ValueError("unselected columns differ from the extraction:\n  " + "\n  ".join(problems))
+    return "\n".join(f"unselected_{key}_ff = {UNSELECTED * value * 1e15:.5g}" for key, value in column.items())
 
 
 def ion_curve(text):
@@ -148,10 +243,16 @@ def main(argv=None):
     compare_command = commands.add_parser("compare")
     compare_command.add_argument("read_log")
     compare_command.add_argument("model_log")
+    load_command = commands.add_parser("check-load")
+    load_command.add_argument("netlist")
+    load_command.add_argument("decks", nargs="+")
     args = parser.parse_args(argv)
     try:
         if args.command == "fit":
             print(fit(args.log, args.temp))
+        elif args.command == "check-load":
+            decks = [(pathlib.Path(deck).name, pathlib.Path(deck).read_text()) for deck in args.decks]
+            print(check_load(pathlib.Path(args.netlist).read_text(), decks))
         else:
             print(compare(args.read_log, args.model_log))
     except (OSError, ValueError) as failure:

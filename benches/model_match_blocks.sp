@@ -1,44 +1,79 @@
 model match blocks: read parameters of the column and the sense amplifier for the macro model
 .include ../circuits/column.spice
 .include ../circuits/sense_amp.spice
-.param tc=390.625n tr=1n t0=200n
+.param tc=390.625n t0=200n tedge=200p thost=2n
 .param erased=0.990 programmed=0.135
 .param step1=-0.06 step2=-0.02 step3=0.02 step4=0.06
 
 * SUPPLIES
 vdd vdd 0 {vdd}
+vbuf vbuf 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
 
 * SWITCHED READS
-* Ten frames. Frames 1, 3, 5 and 7 read the cell of row 1, its floating gate held by a source at four levels around
-* the erased level, and the even frames read a '0' with no cell selected, so every '1' follows a '0' and starts
-* from the precharge level that a run of '0' reads leaves. The four reads give the charge that takes SBL to the
-* trip and the delay from there to DOUT, with the cell's own current falling as SBL falls. Frame 9 reads the
-* floating erased cell of row 0, whose gate rises with its word line and bitline.
-vpre epre 0 pulse({vdd} 0 {t0} {tr} {tr} {tc-tr} {4*tc})
-vread eread 0 pulse(0 {vdd} {t0+tc} {tr} {tr} {tc-tr} {4*tc})
-vdrive fg_drive 0 pwl(0 {erased+step1} {t0+8*tc} {erased+step1} {t0+8*tc+tr} {erased+step2}
-+ {t0+16*tc} {erased+step2} {t0+16*tc+tr} {erased+step3} {t0+24*tc} {erased+step3} {t0+24*tc+tr} {erased+step4})
-vrwl_drive erwl_drive 0 pulse(0 {vdd} {t0+5*tc} {tr} {tr} {tc-tr} {8*tc} 4)
-vrwl erwl 0 pwl(0 0 {t0+37*tc} 0 {t0+37*tc+tr} {vdd} {t0+38*tc} {vdd} {t0+38*tc+tr} 0)
-rpre epre pre_n 1k
-rreadsyn eread readsyn 1k
+* Ten frames on read_word's read path. Frames 1, 3, 5 and 7 read the cell of row 1, its floating gate held by a
+* source at four levels around the erased level, and the even frames read a '0' with no cell selected, so every '1'
+* follows a '0' and starts from the precharge level that a run of '0' reads leaves. The four reads give the charge
+* that takes SBL to the trip and the delay from there to DOUT, with the cell's own current falling as SBL falls.
+* Frame 9 reads the floating erased cell of row 0, whose gate rises with its word line and bitline.
+vpre pre_src 0 pulse({vdd} 0 {t0} {tedge} {tedge} {tc-tedge} {4*tc})
+vsyn syn_src 0 pulse(0 {vdd} {t0+tc} {tedge} {tedge} {tc-tedge} {4*tc})
+ven en_src 0 pulse(0 {vdd} {t0+tc} {tedge} {tedge} {tc-tedge} {4*tc})
+rpre pre_src pre_in 1k
+rsyn syn_src syn_in 1k
+ren en_src en_in 1k
+xbpre pre_in 0 0 vbuf vbuf pre_n sky130_fd_sc_hd__buf_2
+xbsyn syn_in 0 0 vbuf vbuf readsyn sky130_fd_sc_hd__buf_2
+xbrwl en_in 0 0 vbuf vbuf rwl_en sky130_fd_sc_hd__buf_2
+vdrive fg_drive 0 pwl(0 {erased+step1} {t0+8*tc} {erased+step1} {t0+8*tc+thost} {erased+step2}
++ {t0+16*tc} {erased+step2} {t0+16*tc+thost} {erased+step3} {t0+24*tc} {erased+step3} {t0+24*tc+thost} {erased+step4})
+
+* READ WORD LINES
+* as in read_word: RWL_EN inverted once and a kit nor2_1 for each word line, with the read load of fifteen columns
+xen_n rwl_en 0 0 vdd vdd rwl_en_n sky130_fd_sc_hd__inv_1
+vsel_drive sel_drive_src 0 pulse({vdd} 0 {t0+4*tc} {thost} {thost} {4*tc-thost} {8*tc} 4)
+vsel_read sel_read_src 0 pulse({vdd} 0 {t0+36*tc} {thost} {thost} {4*tc-thost} 1)
+rsel_drive sel_drive_src sel_drive_n 1k
+rsel_read sel_read_src sel_read_n 1k
+xrwl_drive rwl_en_n sel_drive_n 0 0 vdd vdd rwl_drive sky130_fd_sc_hd__nor2_1
+xrwl_read rwl_en_n sel_read_n 0 0 vdd vdd rwl_read sky130_fd_sc_hd__nor2_1
+crwl_drive rwl_drive 0 33f
+crwl_read rwl_read 0 33f
+
+* DRIVER LEVELS IN READ
 rcsel high csel 1k
 rcseln low cseln 1k
-rrwl erwl rwl_read 1k
-rrwl_drive erwl_drive rwl_drive 1k
+rsl low sl 1k
+rtg low tg 1k
+rcg0 low cg0 1k
+rcg1 low cg1 1k
+rcg low cg 1k
+rcsel_off low csel_off 1k
+rcseln_off high cseln_off 1k
 
 * COLUMN AND SENSE AMPLIFIER
 * Rows 2 to 15 are erased, the worse state for leakage of a deselected cell.
-xcolumn vdd 0 0 0 csel cseln sbl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+xcolumn vdd 0 sl tg csel cseln sbl cg0 cg1 cg cg cg cg cg cg cg cg cg cg cg cg cg cg
 + rwl_read rwl_drive 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + fg_read fg_drive fge fge fge fge fge fge fge fge fge fge fge fge fge fge column
 xsense vdd 0 sbl pre_n readsyn dout sense_amp
-* other column selects and the SBL wire, estimate
-csbl sbl 0 60f
-* sequencer input, estimate
+csbl_wire sbl 0 10f
+csl_wire sl 0 300f
+xload dout 0 0 vbuf vbuf dout_n sky130_fd_sc_hd__inv_1
 cdout dout 0 10f
+
+* UNSELECTED COLUMNS
+* as in read_word
+xothers_n rbl_others csel_off sbl 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+xothers_p rbl_others cseln_off sbl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+cothers_csel sbl csel_off 3.1845f
+cothers_cseln sbl cseln_off 0.66825f
+cothers_rbl sbl rbl_others 3.15585f
+cothers_vdd sbl vdd 0.7641f
+cothers_vss sbl 0 1.0779f
+cothers_rbl_wire rbl_others 0 190.71f
+cothers_sl sl 0 197.87f
 
 .ic v(fg_read)={erased}
 * A floating FG spoils the static solutions below, so it is tied to its level through 1e15 ohm, far above the
@@ -68,6 +103,8 @@ vstep2 nstep2 0 {erased+step2}
 vstep3 nstep3 0 {erased+step3}
 vstep4 nstep4 0 {erased+step4}
 
+* integration as in read_word
+.option method=gear trtol=3
 .tran 0.5n {t0+39*tc} 0 2n
 
 .control

@@ -41,16 +41,16 @@ module diet_sense_model (
     real temp = 27.0;                // C, tt
 
     // Read path, from the model_match block characterisation at tt (schematic column and sense amplifier)
-    real ion_is_na = 391.755;
-    real ion_vt_v = 0.7228;
+    real ion_is_na = 392.427;
+    real ion_vt_v = 0.7220;
     real ion_n = 1.350;
-    real iref_na = 34.112;
-    real leak_pa = 2.42789;
-    real c_sbl_ff = 103.818;
-    real v_pre_v = 1.2765;
+    real iref_na = 34.0931;
+    real leak_pa = 2.50554;
+    real c_sbl_ff = 63.3856;
+    real v_pre_v = 1.34512;
     real v_trip_v = 0.689;
-    real t_decision_ns = 1.79456;
-    real t_zero_ns = 0.271;
+    real t_decision_ns = 1.92056;
+    real t_zero_ns = 0.24;
 
     // Tunnel oxide, as in the tunnelling bench model
     real tunnel_area_m2 = 0.063e-12;

@@ -33,21 +33,58 @@ At ReadSyn's rise (the sequencer's `readsyn`) the model takes the cell on A_ROW 
 |---|---|---|---|
 | vdd | 1.8 | V | supply, tt |
 | temp | 27 | C | temperature, tt |
-| ion_is_na | 391.755 | nA | cell current scale |
-| ion_vt_v | 0.7228 | V | cell threshold, referred to the stored level |
+| ion_is_na | 392.427 | nA | cell current scale |
+| ion_vt_v | 0.7220 | V | cell threshold, referred to the stored level |
 | ion_n | 1.350 | | slope factor |
-| iref_na | 34.112 | nA | reference current |
-| leak_pa | 2.42789 | pA | leakage of one deselected cell in its worse stored state |
-| c_sbl_ff | 103.818 | fF | effective sense-bitline capacitance |
-| v_pre_v | 1.2765 | V | SBL after precharge |
+| iref_na | 34.0931 | nA | reference current |
+| leak_pa | 2.50554 | pA | leakage of one deselected cell in its worse stored state |
+| c_sbl_ff | 63.3856 | fF | effective sense-bitline capacitance |
+| v_pre_v | 1.34512 | V | SBL after precharge |
 | v_trip_v | 0.689 | V | trip of the decision inverter |
-| t_decision_ns | 1.79456 | ns | SBL at the trip to DOUT at VDD/2 |
-| t_zero_ns | 0.271 | ns | ReadSyn's rise to DOUT's fall when DOUT was 1 |
+| t_decision_ns | 1.92056 | ns | SBL at the trip to DOUT at VDD/2 |
+| t_zero_ns | 0.24 | ns | ReadSyn's rise to DOUT's fall when DOUT was 1 |
 
 The read defaults come from a plain ngspice run of benches/model_match_blocks.sp at tt (1.8 V, 27 C) with the
-schematic column and sense amplifier, fitted by `python3 benches/model_match.py fit blocks.log --temp 27`. model_match
-replaces them with its own characterisation of the drawn blocks at each corner. With the defaults an erased cell at
-0.990 V resolves 12.4 ns after ReadSyn's rise.
+schematic column and sense amplifier and the kit's buf_2, inv_1 and nor2_1, fitted by `python3 benches/model_match.py
+fit blocks.log --temp 27`. model_match replaces them with its own characterisation of the drawn blocks at each
+corner. With the defaults an erased cell at 0.990 V resolves 9.1 ns after ReadSyn's rise. With model_match's
+parameters from the extracted blocks at tt it resolves in 17.1 ns.
+
+### Read path of the characterisation
+
+The blocks bench and read_word, against which model_match compares the model, read through the macro's read path,
+so the comparison holds for the macro and not for a bench of its own:
+
+- the extracted column and sense amplifier,
+- the fifteen unselected columns as what they put on SBL and SL: their off select pairs (one kit device pair at
+  m=15) and fifteen times each extracted capacitor of the column's sbl, RBL and SL,
+- the macro's wire estimates, 10 fF on SBL and 300 fF on SL, and DOUT loaded by a kit inv_1 and 10 fF,
+- precharge, ReadSyn and RWL_EN with the sequencer's 200 ps bridge edges, each through a kit buf_2,
+- a kit nor2_1 per word line on RWL_EN inverted once and the row decode, which puts RWL four gates after the
+  sequencer's edge as the row driver does, with 33 fF for the other columns' cells on the line,
+- Gear integration at trtol 3.
+
+model_match stops if the unselected columns in either deck differ from fifteen times the extracted column by more
+than 1 %. Against copies of read_word with the fifteen columns as full extracted instances, at reltol 1e-4, the
+reduced deck read 0.4 % faster at tt and 0.3 % faster at fs.
+
+read_word reads the sixteen bits of column 0 (0xA5C3, erased bits at 0.990 V) row by row. Against macro_rw in the
+clean-clone CI of 12caee5 (`signoff sim signoff/diet_sense.toml model_match --corner CORNER` for read_word):
+
+| corner | macro_rw (ns) | read_word (ns) | difference |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 17.3 | 17.47 | +1.0 % |
+| ss, 1.4 V, 0 C | 47.5 | 48.34 | +1.8 % |
+| ff, 1.95 V, 70 C | 10.1 | 10.20 | +1.0 % |
+| sf, 1.4 V, 70 C | 16.8 | 16.96 | +1.0 % |
+| fs, 1.95 V, 0 C | 84.6 | 77.77 | -8.1 % |
+
+The two agree within 2 % at four corners. At fs they do not agree within 5 %. A macro_rw run at fs on the working tree
+(`signoff sim signoff/diet_sense.toml macro_rw --corner fs`, 84.44 ns) left the erased bits that it writes in row 3 at
+0.9794 V, 10.6 mV under read_word's. At fs that costs about 14 ns of access in read_word. A copy of read_word with its
+erased bits at 0.9794 V (plain ngspice at fs, not kept) read 92.11 ns, 9 % above macro_rw. Reading one row across
+sixteen full columns, as macro_rw does, was 3 to 5 % faster at fs than reading one column row by row (note "Model
+compared with read_word instead of the macro"). The rest of the difference was not traced.
 
 ## Write
 
