@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all osdi rtl layout test signoff macro_rw plots clean flow retention long_plots model_records
+.PHONY: all osdi rtl layout test signoff macro_rw macro_rw_vpp_low plots clean flow retention long_plots model_records
 
 all: osdi rtl layout
 
@@ -34,6 +34,12 @@ test: all
 macro_rw: all
 	signoff sim signoff/diet_sense.toml macro_rw --corner tt
 
+# The whole macro written with the 400 ms pulses at VPP 4.75 V and read back, at fs and at ss, outside CI. Each run
+# writes its figures into build/vpp_low/CORNER and the target fails while any row there is missed.
+macro_rw_vpp_low: all
+	signoff sim signoff/diet_sense.toml macro_rw --corner fs --at vpp=4.75 --out $(BUILD)/vpp_low/fs
+	signoff sim signoff/diet_sense.toml macro_rw --corner ss --at vpp=4.75 --out $(BUILD)/vpp_low/ss
+
 signoff: all
 	signoff run signoff/diet_sense.toml
 
@@ -53,6 +59,12 @@ model_records:
 retention: osdi
 	$(PYTHON) benches/retention.py
 
+# Reads of a row holding a ladder of decayed erased levels on the whole macro, at fs and sf, 1.4 and 1.95 V, 0 and
+# 70 C (eight runs of about 6 CPU minutes, two at a time). Logs and summary.txt go to build/decayed_reads.
+.PHONY: decayed_reads
+decayed_reads: all
+	sh benches/decayed_read.sh $(BUILD)/decayed_reads
+
 # The read-frame timing diagram (one macro_rw run at tt, about 14 CPU minutes) and the sense-ratio spread (about 5).
 long_plots: all
 	$(PYTHON) doc/plots/plot_read_frame.py
@@ -65,10 +77,17 @@ flow:
 # CROSSINGS
 # The shortest bench of each block at the crossings of the process, supply and temperature ranges. It stays out
 # of test and CI, runs two simulations at a time and fails while any crossing misses a row. Only the rows are
-# run, because the library names the whole-macro bench, whose crossings are run on their own.
+# run, because the library names the whole-macro bench. Its one crossing run writes another word at ss_hot_high.
 CROSSINGS_JOBS ?= 2
 
-.PHONY: crossings
+.PHONY: crossings heldout_write
 
-crossings: osdi layout
+crossings: osdi layout rtl $(BUILD)/heldout/macro_rw.sp
 	signoff run signoff/crossings/crossings.toml --only spec -j $(CROSSINGS_JOBS) --out $(BUILD)/crossings
+
+# A word written to row 11 at ss, 1.95 V, 70 C, one of the crossings. About 20 CPU minutes.
+$(BUILD)/heldout/macro_rw.sp: benches/macro_rw.sp benches/macro_rw_word.py
+	$(PYTHON) benches/macro_rw_word.py 11 6C39 $@
+
+heldout_write: osdi layout rtl $(BUILD)/heldout/macro_rw.sp
+	signoff sim signoff/crossings/crossings.toml macro_rw_heldout --corner ss_hot_high --out $(BUILD)/heldout/run

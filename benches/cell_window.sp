@@ -1,25 +1,22 @@
-cell window: ten writes of one row under the macro's write conditions, four data histories, three VPP levels
+cell window: ten writes of one row under the macro's write conditions, four data histories, each VPP and pulse length
 .include ../circuits/bitcell.spice
 .model fnt fn_tunnel area=0.063e-12
-.param te=50m tp=50m tr=2u gap=200u tw={te+tp+3*gap}
-.param vcgi_drop=1.6
+.param tr=2u gap=200u vcgi_drop=1.6
 
-* WRITE TIMING
-* Write k (0 to 9) erases from k*tw + gap and programs from k*tw + te + 2*gap. Levels are read in standby
-* 100 us after each program pulse, at (k + 1)*tw - 100u.
-.param tstop={10*tw}
-
-* ONE ROW AT ONE VPP
+* ONE ROW AT ONE VPP AND ONE PULSE LENGTH
+* Write k (0 to 9) erases from k*tw + gap and programs from k*tw + te + 2*gap. Levels are read in standby 100 us
+* after each program pulse, at (k + 1)*tw - 100u.
 * SL sits at VSS in erase and at VDD in program, as the power hold drives it. The program-inhibit level is VPP/2.
 * Histories, one cell each, written ten times:
 *   one    '1' every write (the erased level creeps)
 *   zero   '0' every write
 *   rise   '0' then '1' alternately, ending '1' (erase from a programmed bit)
 *   fall   '1' then '0' alternately, ending '0' (program over a bit erased the write before)
-* The erase-inhibited cell sits on another row of the column of 'one', so its CG is two diode drops below VPP during each
-* erase and at VSS in program. It starts from the crept erased level.
-.subckt window_set vw=5 fg_crept=1.3
-.param vinh={vw/2}
+* Two more cells sit on another row of the column of 'one', so their CG is two diode drops below VPP in each erase
+* and at VSS in program while their TG follows 'one'. One starts at the crept erased level, the other at the deepest
+* programmed level that the set leaves, and both show what the writes of another row do to a stored bit.
+.subckt window_set vw=5 te=50m tp=50m fg_crept=1.3 fg_deep=-0.2
+.param vinh={vw/2} tw={te+tp+3*gap}
 xone cg tg_one 0 0 fg_one sl 0 bitcell
 none fg_one tg_one fnt
 xzero cg tg_zero 0 0 fg_zero sl 0 bitcell
@@ -30,14 +27,16 @@ xfall cg tg_fall 0 0 fg_fall sl 0 bitcell
 nfall fg_fall tg_fall fnt
 xinhibited cg_inhibited tg_one 0 0 fg_inhibited sl 0 bitcell
 ninhibited fg_inhibited tg_one fnt
+xinhibited_zero cg_inhibited tg_one 0 0 fg_inhibited_zero sl 0 bitcell
+ninhibited_zero fg_inhibited_zero tg_one fnt
 
-* erase pulse train on TG, program pulse train on CG and SL
-verase erase 0 pulse(0 {vw} {gap} {tr} {tr} {te} {tw})
-vprogram program 0 pulse(0 {vw} {te+2*gap} {tr} {tr} {tp} {tw})
-vsl esl 0 pulse(0 {vdd} {te+2*gap-5u} {tr} {tr} {tp+10u} {tw})
-vinhibit inhibit 0 pulse(0 {vinh} {te+2*gap} {tr} {tr} {tp} {tw})
-vrise_data rise_data 0 pulse(0 1 {tw-50u} 1u 1u {tw} {2*tw})
-vcg_inhibited ecg_inhibited 0 pulse(0 {vw-vcgi_drop} {gap} {tr} {tr} {te} {tw})
+* ten pulses of each kind, then standby
+verase erase 0 pulse(0 {vw} {gap} {tr} {tr} {te} {tw} 10)
+vprogram program 0 pulse(0 {vw} {te+2*gap} {tr} {tr} {tp} {tw} 10)
+vsl esl 0 pulse(0 {vdd} {te+2*gap-5u} {tr} {tr} {tp+10u} {tw} 10)
+vinhibit inhibit 0 pulse(0 {vinh} {te+2*gap} {tr} {tr} {tp} {tw} 10)
+vrise_data rise_data 0 pulse(0 1 {tw-50u} 1u 1u {tw} {2*tw} 5)
+vcg_inhibited ecg_inhibited 0 pulse(0 {vw-vcgi_drop} {gap} {tr} {tr} {te} {tw} 10)
 btg_one etg_one 0 v = v(erase) + v(inhibit)
 btg_zero etg_zero 0 v = v(erase)
 btg_rise etg_rise 0 v = v(erase) + v(inhibit) * v(rise_data)
@@ -49,40 +48,51 @@ rtg_zero etg_zero tg_zero 1k
 rtg_rise etg_rise tg_rise 1k
 rtg_fall etg_fall tg_fall 1k
 rcg_inhibited ecg_inhibited cg_inhibited 1k
-.ic v(fg_one)=0 v(fg_zero)=0 v(fg_rise)=0 v(fg_fall)=0 v(fg_inhibited)={fg_crept}
+vtw ntw 0 {tw}
+.ic v(fg_one)=0 v(fg_zero)=0 v(fg_rise)=0 v(fg_fall)=0 v(fg_inhibited)={fg_crept} v(fg_inhibited_zero)={fg_deep}
 .ends window_set
 
-x475 window_set vw=4.75 fg_crept=1.0
-x500 window_set vw={vpp} fg_crept=1.3
-x525 window_set vw=5.25 fg_crept=1.55
+* PULSE TABLE
+* 400 ms pulses for any VPP from 4.75 to 5.25 V, 50 ms where the host holds VPP at 5.0 V or above
+x475 window_set vw=4.75 te=400m tp=400m fg_crept=1.3 fg_deep=-0.4
+x500_long window_set vw={vpp} te=400m tp=400m fg_crept=1.45 fg_deep=-0.8
+x525_long window_set vw=5.25 te=400m tp=400m fg_crept=1.55 fg_deep=-1.1
+x500 window_set vw={vpp} te={vpp < 4.99 ? 400m : 50m} tp={vpp < 4.99 ? 400m : 50m} fg_crept=1.3 fg_deep=-0.2
+x525 window_set vw=5.25 te=50m tp=50m fg_crept=1.55 fg_deep=-0.7
 
+* The stored charge is a few fC and the late tunnelling current under 1 pA, so chgtol and abstol are tight. The step
+* cap of 200 us left every level within 0.3 mV of a run at 20 us, at ss, in a seventh of the time.
 .option chgtol=1e-18 abstol=1e-15 reltol=1e-4
-
-* MEASUREMENT TIMES
-vtw ntw 0 {tw}
-
-.tran 1u {tstop} 0 20u
+.tran 1u 8.01 0 200u
 
 .control
 set num_threads=1
-save v(ntw) v(x475.fg_one) v(x475.fg_zero) v(x475.fg_rise) v(x475.fg_fall)
-+ v(x500.fg_one) v(x500.fg_zero) v(x500.fg_rise) v(x500.fg_fall) v(x500.fg_inhibited) v(x500.sl)
-+ v(x525.fg_one) v(x525.fg_zero) v(x525.fg_rise) v(x525.fg_fall) v(x525.fg_inhibited) v(x525.sl)
+foreach set x475 x500_long x525_long x500 x525
+  save v({$set}.ntw) v({$set}.fg_one) v({$set}.fg_zero) v({$set}.fg_rise) v({$set}.fg_fall)
+  save v({$set}.fg_inhibited) v({$set}.fg_inhibited_zero) v({$set}.sl)
+end
 run
-let tw = v(ntw)[0]
-let t_first = tw - 100u
-let t_second = 2 * tw - 100u
-let t_last = 10 * tw - 100u
 
 * LEVELS AFTER THE WRITES
-foreach set x475 x500 x525
+let t_end = time[length(time) - 1]
+foreach set x475 x500_long x525_long x500 x525
+  let tw = v({$set}.ntw)[0]
+  let t_first = tw - 100u
+  let t_last = 10 * tw - 100u
+  if t_last > t_end
+    echo "the run ends before the tenth write of $set"
+    quit 1
+  end
   meas tran erased_first find v({$set}.fg_one) at=$&t_first
-  meas tran erased_second find v({$set}.fg_one) at=$&t_second
   meas tran erased_tenth find v({$set}.fg_one) at=$&t_last
   meas tran erased_after_zero find v({$set}.fg_rise) at=$&t_last
   meas tran programmed_first find v({$set}.fg_zero) at=$&t_first
   meas tran programmed_tenth find v({$set}.fg_zero) at=$&t_last
   meas tran programmed_after_one find v({$set}.fg_fall) at=$&t_last
+  meas tran inhibited_end find v({$set}.fg_inhibited) at=$&t_last
+  meas tran inhibited_zero_end find v({$set}.fg_inhibited_zero) at=$&t_last
+  let inhibited_start = v({$set}.fg_inhibited)[0]
+  let inhibited_zero_start = v({$set}.fg_inhibited_zero)[0]
   let erased_low = erased_first
   if erased_after_zero < erased_low
     let erased_low = erased_after_zero
@@ -96,21 +106,60 @@ foreach set x475 x500 x525
   end
   let window = erased_low - programmed_high
   let creep_mv = 1000 * (erased_tenth - erased_first)
+  let disturb_erased_mv = 100 * (inhibited_end - inhibited_start)
+  let disturb_programmed_mv = 100 * (inhibited_zero_end - inhibited_zero_start)
+  let stress_program = vecmax(v({$set}.fg_one) - v({$set}.sl))
+  let stress_erase_inhibit = vecmax(v({$set}.fg_inhibited) - v({$set}.sl))
+  let erased_low_$set = erased_low
+  let erased_tenth_$set = erased_tenth
+  let programmed_high_$set = programmed_high
+  let gate_program_$set = stress_program
+  let gate_erase_inhibit_$set = stress_erase_inhibit
   echo "erased_low_$set = $&erased_low"
   echo "erased_tenth_$set = $&erased_tenth"
   echo "programmed_high_$set = $&programmed_high"
   echo "programmed_low_$set = $&programmed_tenth"
   echo "window_$set = $&window"
   echo "creep_mv_$set = $&creep_mv"
-end
-
-* READOUT GATE STRESS
-* FG less SL over the run, on the crept bit of the programmed row and on the erase-inhibited bit
-foreach set x500 x525
-  let stress_program = vecmax(v({$set}.fg_one) - v({$set}.sl))
-  let stress_erase_inhibit = vecmax(v({$set}.fg_inhibited) - v({$set}.sl))
+  echo "disturb_erased_mv_$set = $&disturb_erased_mv"
+  echo "disturb_programmed_mv_$set = $&disturb_programmed_mv"
   echo "gate_program_$set = $&stress_program"
   echo "gate_erase_inhibit_$set = $&stress_erase_inhibit"
 end
+
+* WORST OF EACH VPP
+* Every pulse length that the table allows at a VPP is held to the levels that the read benches start from.
+let erased_low_4v75 = erased_low_x475
+let programmed_high_4v75 = programmed_high_x475
+let erased_low_5v0 = erased_low_x500
+if erased_low_x500_long < erased_low_5v0
+  let erased_low_5v0 = erased_low_x500_long
+end
+let programmed_high_5v0 = programmed_high_x500
+if programmed_high_x500_long > programmed_high_5v0
+  let programmed_high_5v0 = programmed_high_x500_long
+end
+let erased_low_5v25 = erased_low_x525
+if erased_low_x525_long < erased_low_5v25
+  let erased_low_5v25 = erased_low_x525_long
+end
+let programmed_high_5v25 = programmed_high_x525
+if programmed_high_x525_long > programmed_high_5v25
+  let programmed_high_5v25 = programmed_high_x525_long
+end
+
+* The crept level is held to the start level of the erase-inhibited bits here and in gate_stress
+let crept_5v25 = erased_tenth_x525
+if erased_tenth_x525_long > crept_5v25
+  let crept_5v25 = erased_tenth_x525_long
+end
+let gate_max_5v25 = gate_program_x525
+foreach figure gate_program_x525_long gate_erase_inhibit_x525 gate_erase_inhibit_x525_long
+  if $figure > gate_max_5v25
+    let gate_max_5v25 = $figure
+  end
+end
+print erased_low_4v75 programmed_high_4v75 erased_low_5v0 programmed_high_5v0 erased_low_5v25 programmed_high_5v25
+print crept_5v25 gate_max_5v25
 .endc
 .end

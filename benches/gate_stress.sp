@@ -1,7 +1,7 @@
 readout gate stress at VPP 5.25 V: erase and program row 3 with every bit at the crept erased level
 .include ../circuits/diet_sense.spice
 
-.param tedge=2n fg_crept=1.5
+.param tedge=2n fg_crept=1.55
 .param t_power=1u t_vpp_on=12u t_erase=40u t_erase_end=70u t_din=75u t_program=80u t_program_end=110u
 .param t_stop=140u
 
@@ -54,7 +54,8 @@ xdut vdd 0 vpp mode1 mode0 a_row3 a_row2 a_row1 a_row0 col3 col2 col1 col0
 + pre_n readsyn rwl_en dout diet_sense
 
 * STORED CHARGE
-* Every bit at the erased level reached after ten rewrites at VPP 5.25 V (cell_window), set in standby
+* Every bit at 1.55 V, above the level that ten rewrites reach at VPP 5.25 V with either pulse (cell_window row
+* cell_crept_5v25), set in standby
 .ic v(xdut.xc0.fg0)={fg_crept} v(xdut.xc1.fg0)={fg_crept} v(xdut.xc2.fg0)={fg_crept} v(xdut.xc3.fg0)={fg_crept} v(xdut.xc4.fg0)={fg_crept} v(xdut.xc5.fg0)={fg_crept} v(xdut.xc6.fg0)={fg_crept} v(xdut.xc7.fg0)={fg_crept}
 .ic v(xdut.xc8.fg0)={fg_crept} v(xdut.xc9.fg0)={fg_crept} v(xdut.xc10.fg0)={fg_crept} v(xdut.xc11.fg0)={fg_crept} v(xdut.xc12.fg0)={fg_crept} v(xdut.xc13.fg0)={fg_crept} v(xdut.xc14.fg0)={fg_crept} v(xdut.xc15.fg0)={fg_crept}
 .ic v(xdut.xc0.fg1)={fg_crept} v(xdut.xc1.fg1)={fg_crept} v(xdut.xc2.fg1)={fg_crept} v(xdut.xc3.fg1)={fg_crept} v(xdut.xc4.fg1)={fg_crept} v(xdut.xc5.fg1)={fg_crept} v(xdut.xc6.fg1)={fg_crept} v(xdut.xc7.fg1)={fg_crept}

@@ -3,7 +3,10 @@ macro write and read-back: erase row 3, program 0xC3A5, read it and the untouche
 .include lib/sequencer_cosim.spice
 .include lib/stored_state.spice
 
-.param period=390.625n tedge=2n te=50m tp=50m
+* PULSE TABLE
+* 50 ms where VPP is 5.0 V or above, the shorter and so the weaker of the two that the datasheet allows there, and
+* 400 ms below.
+.param period=390.625n tedge=2n te={vpp < 4.99 ? 400m : 50m} tp={te}
 .param t_power=1u t_vpp_on=12u
 .param t_erase=60u t_erase_end={t_erase+te} t_din={t_erase_end+20u} t_program={t_erase_end+40u}
 .param t_program_end={t_program+tp} t_row4={t_program_end+20u} t_row3={t_program_end+520u}
@@ -20,9 +23,10 @@ vbuf vbuf 0 {vdd}
 
 * HOST SIGNALS
 * The clock stays stopped through both write pulses and the standby between the two reads, so it runs as two bursts
-* of 75 cycles in series. Edge n of the clock, E(n), is at t_clock + n*period, and the sequencer starts the first bit
-* frame at E8 after read entry.
-vclk_first clk_burst 0 pulse(0 {vdd} {t_clock} {tedge} {tedge} {period/2-tedge} {period} 75)
+* in series. Edge n of the clock, E(n), is at t_clock + n*period, and the sequencer starts the first bit frame at E8
+* after read entry. The first read ends in cycle 1 of frame 16, half a period after E73, with the clock stopped at
+* that edge, so the sequencer must end the frame and drop the word line without a clock edge.
+vclk_first clk_burst 0 pulse(0 {vdd} {t_clock} {tedge} {tedge} {period/2-tedge} {period} 74)
 vclk_second clk_src clk_burst pulse(0 {vdd} {t_clock+127*period} {tedge} {tedge} {period/2-tedge} {period} 75)
 vrst rst_src 0 pwl(0 {vdd} 10n {vdd} {10n+tedge} 0 1u 0 {1u+tedge} {vdd})
 
@@ -95,6 +99,7 @@ cdout dout 0 10f
 vmt_clock mt_clock 0 {t_clock}
 vmt_row4 mt_row4 0 {t_row4}
 vmt_row3 mt_row3 0 {t_row3}
+vmt_program_end mt_program_end 0 {t_program_end}
 vmt_read_phase mt_read_phase 0 pwl(0 0 {t_read-10u} 0 {t_read-9u} 1)
 
 * A resumed run takes 5e-5 of tmax (5 ns here) as the least breakpoint spacing unless minbreak is given. It then
@@ -112,7 +117,9 @@ set num_threads=1
 * within 0.1 mV of a run at 1, for a third of the write phase's CPU time.
 set xtrtol=7
 save v(clk) v(dout) v(readsyn) v(ready) v(vdd) v(vpp) v(xdut.sl) v(mt_clock) v(mt_row4) v(mt_row3) v(mt_read_phase)
+save v(mt_program_end) v(mode0) v(xdut.xcolumns.program_buf)
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save v(xdut.rwl{$r}) v(xdut.tg{$r})
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save v(xdut.xc{$c}.fg{$r})
   end
@@ -140,6 +147,8 @@ let syn_high = v(readsyn) gt half
 let dout_high = v(dout) gt half
 let bit_errors = 0
 let access_worst = 0
+let access_row3 = 0
+let access_row9 = 0
 let previous = 0
 let k = 0
 while k lt 32
@@ -167,12 +176,23 @@ while k lt 32
     if access gt access_worst
       let access_worst = access
     end
+    if k lt 16
+      if access gt access_row3
+        let access_row3 = access
+      end
+    else
+      if access gt access_row9
+        let access_row9 = access
+      end
+    end
   end
   let previous = bit
   let k = k + 1
 end
 let access_ns = 1e9 * access_worst
-print bit_errors access_ns
+let access_written_ns = 1e9 * access_row3
+let access_untouched_ns = 1e9 * access_row9
+print bit_errors access_ns access_written_ns access_untouched_ns
 
 * READSYN TIMING
 * Each ReadSyn edge at the macro pin is timed from the host clock edge that causes it, both at VDD/2: the rise from
@@ -203,6 +223,43 @@ while k lt 64
 end
 let readsyn_skew_ns = 1e9 * skew_worst
 print readsyn_skew_ns
+
+* DATA LATCHES
+* 10 us before the program pulse ends, long after DIN was cleared: TG of each '1' column at VINH, each '0' at VSS
+let t_program_end = v(mt_program_end)[0]
+let t_check = t_program_end - 10u
+let vpp_run = vecmax(v(vpp))
+let latch_errors = 0
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran tg_end find v(xdut.tg{$c}) at=$&t_check
+  if written[$c] > 0.5
+    if tg_end < 0.4 * vpp_run
+      let latch_errors = latch_errors + 1
+    end
+  else
+    if tg_end > 0.1
+      let latch_errors = latch_errors + 1
+    end
+  end
+end
+print latch_errors
+
+* The data latches close once program reaches the column driver, after SL is up: DIN must hold until then
+meas tran din_close trig v(mode0) val=$&half rise=1 targ v(xdut.xcolumns.program_buf) val=$&half rise=1
+let din_close_ns = 1e9 * din_close
+print din_close_ns
+
+* WORD LINES IN STANDBY
+* From half a period after the first read's exit to the clock edge that follows re-entry, every RWL must stay low
+let standby = (t ge (t_clock + 74 * period)) * (t le (t_clock + 127 * period))
+let rwl_standby_max_v = -10
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let rwl_in_standby = vecmax(standby * v(xdut.rwl{$r}))
+  if rwl_in_standby > rwl_standby_max_v
+    let rwl_standby_max_v = rwl_in_standby
+  end
+end
+print rwl_standby_max_v
 
 * FLOATING GATES
 * The two rows read back, before and after the writes

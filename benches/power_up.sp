@@ -2,8 +2,8 @@ macro power-up: VPP before VDD, VDD before VPP, and a VDD dip with VPP held, sto
 .include ../circuits/diet_sense.spice
 .include lib/stored_state.spice
 
-* VPP stands alone, and VDD stays dipped, for 50 ms, the longer of t_E and t_P, so a failed hold would show as a
-* whole write pulse.
+* VPP stands alone, and VDD stays dipped, for 50 ms, a whole write pulse at VPP 5.0 V, so a failed hold would move
+* FG far past the row's 10 mV.
 .param t_alone=50m t_vdd_ramp=1m t_vpp_ramp=100u
 .param a_vpp=100u a_vdd={a_vpp+t_vpp_ramp+t_alone} a_check={a_vdd+t_vdd_ramp+800u}
 .param a_vdd_off={a_check+100u} a_vpp_off={a_vdd_off+t_vdd_ramp+300u}
@@ -64,8 +64,10 @@ vmt_c mt_c 0 {c_check}
 * trtol at 1 keeps the step short enough for the hold latch to flip inside it as VDD ramps; at 7 the step grew to
 * 77 us across the flip and the run stopped with a time step too small at ss and ff.
 .option klu method=gear trtol=1
-* Every node starts at 0 with the supplies off, an exact standby point, so no operating point is solved.
-.tran 1u {t_stop} 0 100u uic
+* Every node starts at 0 with the supplies off, an exact standby point, so no operating point is solved. The step
+* cap of 1 ms lets the quiet intervals go in long steps: against 100 us it moved the FG figure at tt from 0.366 to
+* 0.364 mV for 72 % of the CPU time.
+.tran 1u {t_stop} 0 1m uic
 
 .control
 set num_threads=1

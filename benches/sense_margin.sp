@@ -126,9 +126,13 @@ vzero3 force sbl_zero3 0
 vt3 nt3 0 {t3}
 vtrow ntrow 0 {trow}
 vtphase ntphase 0 {tphase}
-* forces a time point every 100 ns in the read, which the step grown over the write pulses would skip
+* A breakpoint every 200 ns in the read, which the step grown over the write pulses would skip, so every averaging
+* window holds time points. The corners sit 40 ns or more from the word-line edges, because a pulse source sets its
+* next corner only from a time point on the last one, and a corner merged with a nearby breakpoint ends the grid.
+* Slow, evenly spaced corners keep the steps after each breakpoint long: against 1 ns edges every 100 ns they cut
+* the cells run from 76 to 54 s and moved no current by more than 2 ppm (fs, 1.95 V, 0 C, one sample).
 vrelax relax 0 pwl(0 0 {t3-100u} 0 {t3-99u} 1)
-vgrid grid 0 pulse(0 1 {t3} 1n 1n 99n 200n)
+vgrid grid 0 pulse(0 1 {t3+50n} 200n 200n 200n 800n)
 rgrid grid 0 1meg
 
 * The stored charge is a few fC and the late tunnelling current under 1 pA, so charge and current tolerances are

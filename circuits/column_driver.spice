@@ -11,17 +11,19 @@ xselect_inv_p csel cseln vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 
 xselect_inv_n csel cseln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * DATA LATCH
-* Transparent while program is low, so DIN is captured as program rises.
+* Transparent while program is low, so DIN is captured as program rises. The keeper's clocked devices sit at the
+* rails, so in hold the node between each pair is tied to its rail. With the clocked devices next to the latch node
+* that node floated at a subthreshold level, and a long write step could solve it high and flip the latch.
 xdata_in_p data_n din vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
 xdata_in_n data_n din vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xlatch_tn latch program_n data_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xlatch_tp latch program data_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
 xlatch_out_p bit latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
 xlatch_out_n bit latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xkeep_p1 keep_p bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
-xkeep_p2 latch program_n keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
-xkeep_n2 latch program keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xkeep_n1 keep_n bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xkeep_p1 keep_p program_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
+xkeep_p2 latch bit keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, L 0.25 for leakage
+xkeep_n2 latch bit keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xkeep_n1 keep_n program vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * TG HIGH = ERASE OR (PROGRAM AND BIT)
 xaoi_n1 up_n erase vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum

@@ -13,7 +13,7 @@ T_CLOCK = 100.7e-3
 VDD = 1.8
 WRITTEN = [1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 0, 1, 1]
 UNTOUCHED = [0, 1, 1, 0, 1, 0, 0, 1, 0, 0, 1, 1, 1, 1, 0, 0]
-FIGURES = ("bit_errors", "access_ns", "readsyn_skew_ns")
+FIGURES = ("bit_errors", "access_ns", "access_written_ns", "access_untouched_ns", "readsyn_skew_ns")
 
 
 def measurement_block():
@@ -24,11 +24,13 @@ def frame_of(k):
     return k if k < 16 else k + 16
 
 
-def waveforms(rise_ns, fall_ns, flip=None, stuck=None, skew_ns=2.0, late=None, slip=None, clock_gap=None):
+def waveforms(rise_ns, fall_ns, flip=None, stuck=None, skew_ns=2.0, late=None, slip=None, clock_gap=None,
+              rise_untouched_ns=None):
     """Host clock bursts, ReadSyn pulses a fixed delay after their clock edges, and a DOUT that follows the bits.
 
     late = (k, edge, extra_ns) delays one ReadSyn edge of bit k ("rise" or "fall"), slip = (k, cycles) moves the whole
-    ReadSyn pulse of bit k by whole clock cycles, and clock_gap = n removes clock edge E(n).
+    ReadSyn pulse of bit k by whole clock cycles, clock_gap = n removes clock edge E(n), and rise_untouched_ns gives
+    the untouched row's rising DOUT edges a delay of their own.
     """
     bits = WRITTEN + UNTOUCHED
     shown = list(bits)
@@ -54,7 +56,8 @@ def waveforms(rise_ns, fall_ns, flip=None, stuck=None, skew_ns=2.0, late=None, s
                 t_fall += late[2] * 1e-9
         syn += [(t_rise, 0), (t_rise + 1e-9, VDD), (t_fall, VDD), (t_fall + 1e-9, 0)]
         if bit != level and k != stuck:
-            t_out = t_rise + 0.5e-9 + (rise_ns if bit else fall_ns) * 1e-9
+            rise = rise_untouched_ns if rise_untouched_ns is not None and k >= 16 else rise_ns
+            t_out = t_rise + 0.5e-9 + (rise if bit else fall_ns) * 1e-9
             dout += [(t_out, level * VDD), (t_out + 1e-9, bit * VDD)]
             level = bit
     return clk, syn, dout
@@ -137,3 +140,12 @@ def test_slipped_frame_fails_skew(tmp_path, cycles):
 def test_missing_clock_edge_fails_skew(tmp_path):
     _, figures = run(tmp_path, *waveforms(rise_ns=40, fall_ns=25, clock_gap=9 + 4 * 6))
     assert figures["readsyn_skew_ns"] > 1e8
+
+
+@pytest.mark.parametrize("written_ns, untouched_ns", [(40, 70), (70, 40)])
+def test_access_of_each_row_in_both_orders(tmp_path, written_ns, untouched_ns):
+    _, figures = run(tmp_path, *waveforms(rise_ns=written_ns, fall_ns=25, rise_untouched_ns=untouched_ns))
+    assert figures["access_written_ns"] == pytest.approx(written_ns, abs=1.5)
+    assert figures["access_untouched_ns"] == pytest.approx(untouched_ns, abs=1.5)
+    assert figures["access_ns"] == pytest.approx(max(written_ns, untouched_ns), abs=1.5)
+
