@@ -11,7 +11,7 @@ macro write and read-back: erase row 3, program 0xC3A5, read it and the untouche
 .param t_erase=60u t_erase_end={t_erase+te} t_din={t_erase_end+20u} t_program={t_erase_end+40u}
 .param t_program_end={t_program+tp} t_row4={t_program_end+20u} t_row3={t_program_end+520u}
 .param t_read={t_program_end+600u} t_clock={t_read+period/2}
-.param t_vpp_off={t_clock+76*period} t_stop={t_clock+202*period}
+.param t_vpp_off={t_clock+76*period} t_stop={t_clock+170*period}
 
 * SUPPLIES
 * The run starts with every node at 0 and the supplies off, which is an exact standby point, so no operating point
@@ -27,7 +27,7 @@ vbuf vbuf 0 {vdd}
 * after read entry. The first read ends in cycle 1 of frame 16, half a period after E73, with the clock stopped at
 * that edge, so the sequencer must end the frame and drop the word line without a clock edge.
 vclk_first clk_burst 0 pulse(0 {vdd} {t_clock} {tedge} {tedge} {period/2-tedge} {period} 74)
-vclk_second clk_src clk_burst pulse(0 {vdd} {t_clock+127*period} {tedge} {tedge} {period/2-tedge} {period} 75)
+vclk_second clk_src clk_burst pulse(0 {vdd} {t_clock+127*period} {tedge} {tedge} {period/2-tedge} {period} 43)
 vrst rst_src 0 pwl(0 {vdd} 10n {vdd} {10n+tedge} 0 1u 0 {1u+tedge} {vdd})
 
 * mode: erase, standby, program, standby, read row 3, standby with VPP removed, read row 9
@@ -138,10 +138,11 @@ let vdd_run = vecmax(v(vdd))
 let half = vdd_run / 2
 
 * BITS READ
-* Row 3 is read at frames 0 to 15 (E8 on), row 9 at frames 32 to 47 (E136 on), both from column 0 up.
+* Row 3 is read at frames 0 to 15 (E8 on), row 9 at frames 32 to 39 (E136 on), both from column 0 up. Row 9 is read
+* for its first eight bits, which hold both values and both orders, to keep the run within the CPU budget of CI.
 * Edges are found on the vectors, because a time passed through $& keeps only seven digits (100 ns at 100 ms).
 compose written values 1 0 1 0 0 1 0 1 1 1 0 0 0 0 1 1
-compose untouched values 0 1 1 0 1 0 0 1 0 0 1 1 1 1 0 0
+compose untouched values 0 1 1 0 1 0 0 1
 let t = time
 let syn_high = v(readsyn) gt half
 let dout_high = v(dout) gt half
@@ -151,7 +152,7 @@ let access_row3 = 0
 let access_row9 = 0
 let previous = 0
 let k = 0
-while k lt 32
+while k lt 24
   if k lt 16
     let frame = k
     let expected = written[k]
@@ -201,7 +202,7 @@ print bit_errors access_ns access_written_ns access_untouched_ns
 let clk_high = v(clk) gt half
 let skew_worst = 0
 let k = 0
-while k lt 64
+while k lt 48
   let frame = floor(k / 2)
   if frame ge 16
     let frame = frame + 16

@@ -64,10 +64,9 @@ vmt_c mt_c 0 {c_check}
 * trtol at 1 keeps the step short enough for the hold latch to flip inside it as VDD ramps; at 7 the step grew to
 * 77 us across the flip and the run stopped with a time step too small at ss and ff.
 .option klu method=gear trtol=1
-* Every node starts at 0 with the supplies off, an exact standby point, so no operating point is solved. The step
-* cap of 1 ms lets the quiet intervals go in long steps: against 100 us it moved the FG figure at tt from 0.366 to
-* 0.364 mV for 72 % of the CPU time.
-.tran 1u {t_stop} 0 1m uic
+* Every node starts at 0 with the supplies off, an exact standby point, so no operating point is solved. A step cap
+* of 1 ms saved a quarter of the CPU time in one run at tt and stopped with a time step too small in another.
+.tran 1u {t_stop} 0 100u uic
 
 .control
 set num_threads=1

@@ -3,8 +3,9 @@ Design review
 
 The plan was read by reviewers who had no part in it, working concrete cases through the requirements by hand.
 No simulation was run for the review itself. The table keeps each fault that was shown, what we changed and which
-bench or test now covers it. A second reading of the plan added the cases S1 to S5, and the work on the read
-margin, the read bench and the drawn core added R1 to R14.
+bench or test now covers it. A second reading of the plan added the cases S1 to S5, the work on the read margin, the
+read bench and the drawn core added R1 to R14, the macro model R15 to R18, and a review of the landed macro R19 to
+R24.
 
 .. list-table::
    :header-rows: 1
@@ -191,8 +192,8 @@ margin, the read bench and the drawn core added R1 to R14.
      - The power hold's VDD-good trip compares a pMOS string with an nMOS pull-down. At fs, 1.4 V, 70 C it draws
        7.42 uA from VPP and releases hold with 120 mV of margin, and at sf, 1.95 V, 0 C it sets hold only at 0.63 V.
      - serious
-     - Not mended yet. A trip set by one device type is the mend.
-     - power hold crossing runs, pending list
+     - Mended later, see R22.
+     - power hold crossing runs
    * - R14
      - The kit's sign-off rules cannot check the 2.0 um spacing between high-voltage wells here, because the CG and TG
        wells hold thin-oxide devices, which may not carry the high-voltage marking.
@@ -217,12 +218,13 @@ margin, the read bench and the drawn core added R1 to R14.
      - model_access row
    * - R17
      - With direct tunnelling added to the tunnelling model, the erased level leaks through the thin oxides of Cc and
-       Ct in standby and falls from 0.990 V to 0.926 V in about 15 days at 27 C, where the fs read passes 300 ns by
-       the macro model's parameters. The programmed level hardly moves.
+       Ct in standby. The first estimate took the FG level as the oxide voltage and had the erased level fall from
+       0.990 V to 0.926 V in about 15 days at 27 C. On the oxide voltage of the kit's gate charge (R24) the read at
+       fs, 0 C first misses 300 ns after about six months.
      - critical
-     - Not mended. The specification fixes Cc and Ct as thin-oxide pfet_01v8 devices, and the loss is estimated, not
-       measured. A thick-oxide coupling capacitor, or the differential two-cell bit, would be the mend.
-     - retention estimate (make retention), pending list
+     - Not mended in the single-ended mode. The specification fixes Cc and Ct as thin-oxide pfet_01v8 devices, and the
+       loss is estimated, not measured. The differential two-cell bit is the mend.
+     - retention estimate (make retention), decayed_read bench (make decayed_reads), pending list
    * - R18
      - cell_window reads the programmed level 100 us after the pulse, while Mr's drain still holds the charge that SL
        left on it after CG fell. That holds FG up by 22 to 48 mV at tt, ss and fs, so the listed programmed levels
@@ -230,3 +232,63 @@ margin, the read bench and the drawn core added R1 to R14.
      - minor
      - Kept, because the macro benches start from the higher, safer level. The datasheet says so.
      - macro model note, cell_window
+   * - R19
+     - Leaving read with the clock stopped kept ReadSyn, the word-line enable and READY high through the writes and
+       standby that followed, so the addressed row's RWL was high in standby, and the next read entry resumed the
+       stale frame with the old column and no settle. The sequencer cleared its frame only at a clock edge that saw
+       MODE outside read, and its bench always gave two edges after a mode change.
+     - serious
+     - The MODE decode, combined with RST_N, clears the frame and its outputs asynchronously. Read entry is released
+       through a two-flop synchroniser counted within the settle, so the first ReadSyn stays at the tenth edge. The
+       constraints treat MODE as asynchronous.
+     - sequencer_bench (exits in every cycle and in the settle with the clock stopped), sequencer_reset, the
+       sequencer flow, read_exit_word_lines row (macro_rw leaves read in cycle 1 with the clock stopped)
+   * - R20
+     - With the datasheet's 50 ms pulses at VPP 4.75 V the erased level fell to 0.75 V (window 0.50 V at tt), and the
+       whole macro at fs and at ss read every '1' of the word as '0'. The datasheet forbade writes below 5.0 V, so a
+       5 V host rail with the usual 5 % tolerance could not be used.
+     - serious
+     - A pulse table by VPP: t_E = t_P = 400 ms anywhere from 4.75 to 5.25 V, 50 ms where VPP is 5.0 V or above. Every
+       level after ten writes of every history lies inside the levels that the read benches start from, and the
+       crept level stays under the 1.55 V that gate_stress starts from.
+     - cell_window rows at 4.75, 5.0 and 5.25 V at every corner, gate_stress row, `make macro_rw_vpp_low` (fs and ss,
+       corner crossings note)
+   * - R21
+     - At ss, 1.95 V, 70 C the data latches of every '1' column flipped during the program pulse, so a written word
+       came back with every '1' programmed. The node between the keeper's pMOS pair floated at a subthreshold level
+       and a long write step solved it at VDD. With that mended, a run with the previous power hold still flipped.
+       Step limits moved the failure but did not remove it.
+     - serious
+     - The keeper's program-gated devices sit at the rails, so in hold every internal node is tied to a rail, and the
+       power hold's sense nodes carry MIM capacitors (R22).
+     - write_latches row (macro_rw at every corner), `make heldout_write` (row 11 with 0x6C39 at ss, 1.95 V, 70 C),
+       `make macro_rw_vpp_low`
+   * - R22
+     - The power hold's VDD-good trip compared a pMOS string with an nMOS pull-down, so sf and fs moved it in opposite
+       directions. At fs, 1.4 V, 70 C it drew 7.42 uA from VPP and released hold with 120 mV of margin, at sf,
+       1.95 V, 0 C it set hold only at 0.63 V, and over the sign-off corners the release reached 1.336 V (fs) and
+       the dip trip fell to 0.709 V (sf).
+     - serious
+     - The trip is set by a ladder of matched thick nMOS on VPP and an nMOS twin of one ladder element with its source
+       at VDD. Over the corners, the crossings and VPP 4.75 to 5.25 V hold releases at 1.03 to 1.23 V and sets at
+       0.92 to 1.16 V, above the 0.91 V where the drivers lose VINH, and the block draws at most 4.3 nA from VPP.
+     - power hold rows at every corner (power_hold_tb), crossing runs at three VPP, power_up
+   * - R23
+     - model_access compared the model with read_word, not with the macro. Both used an estimated 60 fF on SBL and
+       ideal PWL edges through 1 kohm, so the model was 15.8 to 20.0 % off macro_rw at tt, ss, ff and fs while the
+       row passed. read_word also reused its access measure between frames, and its bit errors gated nothing.
+     - moderate
+     - Both decks read through the macro's read path: the extracted unselected columns checked by model_match, the
+       SBL and SL wires, kit buf_2 and nor2_1 cells with the sequencer's edges, and DOUT's load, under Gear at trtol 3.
+       read_word clears each frame's measure and fails on a frame without a crossing.
+     - model_access and model_transistor_read rows, tests of the measure
+   * - R24
+     - The retention estimate took the FG level as the oxide voltage of Cc and Ct. The kit's gate charge puts 0.64 V
+       across Cc's channel oxide at an erased level of 0.99 V (tt, 27 C) and almost none across Ct's, so the estimate
+       leaked nine times too fast and left 0.589 V after a year instead of 0.859 V.
+     - moderate
+     - Each oxide's voltage is the kit's gate charge over it divided by its oxide capacitance, with the channel,
+       overlap and fringe charge of Cc and Ct taken apart, at every corner and 0, 27 and 70 C. Reads at decayed
+       levels run on the whole macro.
+     - make retention and its tests, decayed_read bench (make decayed_reads), pending list
+

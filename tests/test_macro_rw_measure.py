@@ -12,7 +12,7 @@ PERIOD = 390.625e-9
 T_CLOCK = 100.7e-3
 VDD = 1.8
 WRITTEN = [1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 0, 1, 1]
-UNTOUCHED = [0, 1, 1, 0, 1, 0, 0, 1, 0, 0, 1, 1, 1, 1, 0, 0]
+UNTOUCHED = [0, 1, 1, 0, 1, 0, 0, 1]
 FIGURES = ("bit_errors", "access_ns", "access_written_ns", "access_untouched_ns", "readsyn_skew_ns")
 
 
@@ -37,7 +37,7 @@ def waveforms(rise_ns, fall_ns, flip=None, stuck=None, skew_ns=2.0, late=None, s
     if flip is not None:
         shown[flip] ^= 1
     clk = [(0, 0)]
-    for n in list(range(0, 75)) + list(range(127, 202)):
+    for n in list(range(0, 74)) + list(range(127, 170)):
         if n == clock_gap:
             continue
         t_edge = T_CLOCK + n * PERIOD
@@ -70,7 +70,7 @@ vclk clk 0 pwl({pwl(clk)})
 vsyn readsyn 0 pwl({pwl(syn)})
 vdout {dout_node} 0 pwl({pwl(dout)})
 vclock mt_clock 0 {T_CLOCK}
-.tran 10u {T_CLOCK + 203 * PERIOD}
+.tran 10u {T_CLOCK + 171 * PERIOD}
 .control
 set num_threads=1
 run

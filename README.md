@@ -78,12 +78,15 @@ Other targets:
 | command | what it does |
 |---|---|
 | `make layout` | draws the column and the sense amplifier in Magic into build/layout/ |
-| `make macro_rw` | erases, programs and reads back one word on the whole macro at tt (about 11 CPU minutes) |
-| `make crossings` | runs each block's shortest bench at the four crossings of the corners (signoff/crossings/crossings.toml, outside CI, about 5 CPU minutes) |
+| `make macro_rw` | erases, programs and reads back one word on the whole macro at tt (about 17 CPU minutes) |
+| `make macro_rw_vpp_low` | the same with the 400 ms pulses at VPP 4.75 V, at fs and at ss (outside CI, about 40 CPU minutes) |
+| `make heldout_write` | writes 0x6C39 to row 11 and reads it back at ss, 1.95 V, 70 C (outside CI, about 20 CPU minutes) |
+| `make crossings` | runs each block's shortest bench at the four crossings of the corners and the held-out word (signoff/crossings/crossings.toml, outside CI, about 35 CPU minutes) |
 | `make plots` | redraws the datasheet's cell curve and layout pictures (needs matplotlib and the klayout module) |
 | `make long_plots` | redraws the read-frame timing diagram from one macro_rw run at tt and the sense-ratio spread (about 19 CPU minutes) |
 | `make flow` | takes the read sequencer through the stock OpenROAD flow on sky130_fd_sc_hd and times it at the slow and fast corners |
-| `make retention` | estimates the charge loss of both stored states over ten years from the tunnelling model |
+| `make retention` | estimates the charge loss of both stored states over ten years from the tunnelling model, on the oxide voltage of the kit's gate charge |
+| `make decayed_reads` | reads a stored ladder of decayed erased levels on the whole macro at fs and sf, both supply and temperature ends (outside CI, about 50 CPU minutes, two runs at a time) |
 | `make model_records` | runs the macro model's long records: every bit in several patterns, repeated writes of one row, pulse length against VPP |
 
 ## Layout of the repository

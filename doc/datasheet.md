@@ -16,7 +16,7 @@ simulated as schematics.
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.4 to 1.95 V | core supply |
-| VPP | supply | 5.0 to 5.25 V | erase and program supply; may be off in read and standby, and may rise before or after VDD |
+| VPP | supply | 4.75 to 5.25 V | erase and program supply; may be off in read and standby, and may rise before or after VDD |
 | CLK | in | VDD | 2.56 MHz read clock, four cycles a bit; may stop outside read |
 | RST_N | in | VDD | sequencer reset, active low |
 | MODE[1:0] | in | VDD | 00 standby, 01 read, 10 erase, 11 program |
@@ -31,8 +31,12 @@ simulated as schematics.
 Erase and program are decoded directly from MODE, so they need no clock. A write is done as follows:
 
 1. Set A_ROW and MODE = 10 (erase) for t_E. Every bit of the row becomes 1.
-2. Return MODE to 00, set DIN, then set MODE = 11 (program) for t_P. Bits where DIN is 0 become 0.
+2. Return MODE to 00, set DIN, then set MODE = 11 (program) for t_P. Bits where DIN is 0 become 0. DIN must be valid
+   when MODE enters program and held for t_DH after it. DIN may change after that.
 3. Return MODE to 00. The pulse ends as soon as MODE leaves the write code, with or without the clock.
+
+The pulse length follows VPP. At any VPP from 4.75 to 5.25 V, which covers a 5 V host rail of 5 %, t_E = t_P =
+400 ms. A host that holds VPP at 5.0 V or above may use 50 ms.
 
 Inside the macro, program lifts the source line SL to VDD before any CG rises, and SL stays up after the pulse until
 every CG and TG is back below about 1 V, so Mr's gate never sees a whole erased FG. SL stays at VSS in erase.
@@ -42,50 +46,46 @@ starts the first bit frame at the ninth. Each frame is four cycles: precharge in
 cycle 1, and READY rises when ReadSyn falls. A_COL must be stable at the start of cycle 0 and may change in cycles 2
 and 3.
 
+The host may leave read at any time, with the clock running or stopped. Leaving read ends the frame at once: ReadSyn,
+the read word line and READY fall and precharge turns off within a few ns of MODE, without a clock edge. DOUT is
+valid again only at the next READY. Every read entry runs the whole settle again, so t_REC is the same after a write.
+
 ![One read frame of a '1' after a '0', macro_rw at tt, drawn by python3 doc/plots/plot_read_frame.py](plots/read_frame.png)
 
 | parameter | value | basis |
 |---|---|---|
-| t_E, erase pulse | 50 ms | cell_window at VPP 5.0 V |
-| t_P, program pulse | 50 ms | cell_window at VPP 5.0 V |
-| t_REC, read entry to the first ReadSyn | the tenth rising CLK edge after MODE enters read, 9 to 10 clock periods (3.52 to 3.91 us) | the sequencer's settle count of 8 |
+| VPP for writes | 4.75 to 5.25 V | cell_window, gate_stress |
+| t_E, erase pulse, VPP 4.75 to 5.25 V | 400 ms | cell_window at VPP 4.75, 5.0 and 5.25 V |
+| t_P, program pulse, VPP 4.75 to 5.25 V | 400 ms | as t_E |
+| t_E and t_P, VPP 5.0 to 5.25 V | 50 ms | cell_window at VPP 5.0 and 5.25 V |
+| DIN setup to MODE entering program | 0 ns | the data latch is transparent until program reaches the column driver |
+| t_DH, DIN hold after MODE enters program | 1 us | din_hold row (macro_rw) |
+| t_REC, read entry to the first ReadSyn | the tenth rising CLK edge after MODE enters read, 9 to 10 clock periods (3.52 to 3.91 us) | the sequencer's settle count of 8, two of them in its entry synchroniser |
 | first READY | one clock period after the first ReadSyn | the sequencer |
 | bit period | 4 clock cycles, 1.5625 us | 640 kb/s |
-| minimum VPP for writes | 5.0 V | at 4.75 V the window falls to 0.50 V (cell_window) |
 | standby between write modes | any length, the clock may stop | MODE passes through 00 |
 
 ## Cell levels
 
 Written as the macro writes them (SL at VSS in erase and at VDD in program, '1' bits of the programmed row inhibited at
-VPP/2), ten writes of each data history (`signoff sim signoff/diet_sense.toml cell_window --corner CORNER`, schematic
-cell).
+VPP/2), ten writes of each data history, with every pulse length that the table above allows at the VPP
+(`signoff sim signoff/diet_sense.toml cell_window --corner CORNER`, schematic cell, from CIRUN).
 
-| figure at VPP 5.0 V | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| lowest erased level (V) | 0.995 | 0.997 | 0.990 | 0.996 | 0.992 |
-| highest programmed level (V) | -0.008 | 0.135 | -0.171 | 0.090 | -0.069 |
-| window (V) | 1.003 | 0.862 | 1.161 | 0.907 | 1.062 |
+| figure | VPP | pulses | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|---|
+CELLTABLE
 
-| figure at tt | VPP 4.75 V | VPP 5.0 V | VPP 5.25 V |
-|---|---|---|---|
-| t_E, erase pulse (ms) | 50 | 50 | 50 |
-| t_P, program pulse (ms) | 50 | 50 | 50 |
-| lowest erased level (V) | 0.754 | 0.995 | 1.234 |
-| highest programmed level (V) | 0.256 | -0.008 | -0.499 |
-| window (V) | 0.50 | 1.00 | 1.73 |
-| creep of a bit kept at '1' over ten writes (mV) | 289 | 286 | 247 |
+Every erased level is at 0.990 V or above and every programmed level at 0.135 V or below, the levels that the read
+benches start from, and each of these figures has a row at every corner. With 400 ms pulses at 5.25 V the window is
+wider than needed, and the erase saturates: a bit kept at '1' creeps to about 1.5 V with either pulse, so the readout
+gate stays under 4.8 V in cell_window and under 4.9 V in the whole macro (gate_stress, every bit at 1.55 V).
 
-The host must follow these rules for the pulses above:
-
-- At VPP 4.75 V the window is 0.50 V and the erased level 0.75 V, below what the reference needs at fs, so the host
-  must not write below VPP 5.0 V. Longer pulses at 4.75 V have not been simulated on the transistors. The macro
-  model needs 230 ms of erase to reach 0.95 V there.
-- At VPP 5.0 V, t_E = t_P = 50 ms leave the corner figures of the first table. These are the datasheet pulses.
-- At VPP 5.25 V the same pulses leave a 1.73 V window. The host must keep VPP at or below 5.25 V, because there the
-  readout gate already reaches 4.83 V at sf over crept bits (limit 5.5 V, gate_stress).
+A programmed bit of a row that is not written moves up by up to 20 mV for each write of another row at VPP 5.25 V with
+400 ms pulses (cell_window, a bit at -1.1 V). The move falls steeply as the level rises and is under 0.5 mV a write
+from the levels that 50 ms pulses leave, so it stops well below 0.135 V.
 
 The pulse each level needs, from the macro model at tt (`make model_records`, coupling maps from the model_cell
-bench), is shorter than the datasheet pulses at 5.0 and 5.25 V:
+bench), shows how far each pulse of the table is from its limit:
 
 | figure at tt, macro model | VPP 4.75 V | VPP 5.0 V | VPP 5.25 V |
 |---|---|---|---|
@@ -106,32 +106,43 @@ pulses FG includes the coupling from CG, TG and SL, and the last points show the
 ## Retention and disturb
 
 The estimate integrates tunnelling alone (Fowler-Nordheim and direct, through the ideal oxide) through Cc, Ct and
-Mr's gate in standby, with the FG capacitance from the kit's device C-V (`python3 benches/retention.py`, tt,
-schematic cell). The method is in the retention note.
+Mr's gate in standby. Each oxide's voltage is the kit's gate charge over that oxide divided by its oxide capacitance,
+with the channel, overlap and fringe charge of Cc and Ct taken apart (`make retention`, all five corners at 0, 27 and
+70 C, schematic cell). The method is in the retention note.
 
-| start level | FG after 1 year, 27 C | after 10 years, 27 C | after 1 year, 70 C | after 10 years, 70 C |
-|---|---|---|---|---|
-| erased, 0.990 V | 0.589 V | 0.288 V | 0.586 V | 0.276 V |
-| programmed, 0.135 V | 0.133 V | 0.118 V | 0.133 V | 0.116 V |
-| lowest programmed, -0.171 V | -0.166 V | -0.134 V | -0.166 V | -0.133 V |
+| start level | tt, 27 C | tt, 70 C | worst of the corners and temperatures |
+|---|---|---|---|
+| erased 0.990 V, after 1 month | 0.973 V | 0.978 V | 0.962 V (sf, 0 C) |
+| erased, after 1 year | 0.859 V | 0.890 V | 0.805 V (sf, 0 C) |
+| erased, after 10 years | 0.611 V | 0.661 V | 0.533 V (sf, 0 C) |
+| programmed 0.135 V, after 1 year | 0.141 V | 0.143 V | 0.151 V (ff, 70 C) |
+| programmed, after 10 years | 0.183 V | 0.205 V | 0.255 V (ff, 70 C) |
 
-- The erased level does not hold. It loses 5.4 mV on the first day and 0.40 V in the first year, mostly through Cc,
-  which has 17 times Ct's area of the same 4.23 nm oxide. With 0.2 V of the level taken off the oxides for their
-  flat band, it still loses 0.22 V in the first year. Reads at decayed levels have not been simulated on the
-  transistors.
-- The macro model's parameters at fs, 1.95 V, 0 C (model_match, extracted column and sense amplifier) need an
-  erased level of 0.926 V for an access of 300 ns and 0.877 V for Ion three times Iref. By this estimate the
-  erased level falls to those levels after 15 and 31 days at 27 C, or 56 and 119 days with the 0.2 V flat-band
-  offset. This is a property of the specified cell, whose Cc and Ct are thin-oxide devices, and it is the main
-  open risk of the macro.
-- A read leaves CG and TG at VSS, so read disturb equals the standby loss above. Mr's thick oxide adds nothing
-  measurable (2e-41 A).
+A row whose '1' bits sit at a ladder of erased levels, each after a '0' at 0.255 V, is read on the whole macro
+(`make decayed_reads`, extracted column and sense amplifier). The lowest erased level at which every '1' reads within
+300 ns is:
+
+| fs, 0 C, 1.95 V | fs, 0 C, 1.4 V | fs, 70 C, 1.95 V | fs, 70 C, 1.4 V | sf, 0 C | sf, 70 C, 1.95 V | sf, 70 C, 1.4 V |
+|---|---|---|---|---|---|---|
+| 0.915 V | 0.915 V | 0.86 V | 0.81 V | 0.70 V | 0.70 V | 0.53 V or lower |
+
+The fs, 0 C figures come from a 5 mV ladder; the set's coarser ladder gave 0.93 V there.
+
+- The single-ended read first fails at fs, 0 C, at both supply ends. The estimate takes the erased level below
+  0.915 V there after 174 to 189 days, about six months. At fs and 70 C the read lasts about two years at 1.95 V and
+  more than three at 1.4 V. This is a property of the specified cell, whose Cc and Ct are thin-oxide devices, and it
+  is the main open risk of the macro. The differential two-cell bit that the specification names as later work is
+  the remedy.
+- After ten years at 70 C the erased level lies between 0.625 V (sf) and 0.693 V (fs), and the programmed level
+  between 0.170 V (ss) and 0.255 V (ff). A differential read must tell these apart.
+- A read leaves CG and TG at VSS, so read disturb equals the standby loss. Mr's thick oxide adds nothing measurable
+  (2e-41 A).
 - Program inhibit moves an erased '1' bit of the programmed row by -0.026 mV per 50 ms pulse at VPP 5.0 V and
   -0.048 mV at 5.25 V. A bit crept over ten writes moves by -0.48 mV and -1.17 mV, almost all of it
   Fowler-Nordheim. Adding direct tunnelling changed the cell_window figures by at most 0.11 mV.
 - The estimate leaves out trap-assisted tunnelling, stress-induced leakage after cycling, detrapping, the
-  temperature dependence of the barrier (70 C differs from 27 C only through the capacitance), and the junction
-  and channel leakage of Mr and Ms. Each of these adds loss.
+  temperature dependence of the barrier, Lee and Hu's correction function (taken as one), the gate-to-extension
+  work-function difference and the leakage of Mr and Ms. Each of these adds loss.
 - "Open-source floating-gate cell for analogue synapses" (Electronics Letters, 2024) reports a first retention
   measurement of a floating gate on this kit. Only its abstract was available, so no figure of it is compared.
 
@@ -233,8 +244,8 @@ kit's two at each supply.
 | column, 16 cells and select | 9.6 x 63.8 um | 612.5 um^2 | drawn (`signoff run signoff/column.toml`) |
 | sense amplifier | 31.7 x 30.2 um | 959.2 um^2 | drawn (`signoff run signoff/sense_amp.toml`) |
 | array of 16 columns | | 9,800 um^2 | 16 drawn columns side by side, as arithmetic |
-| row driver, column driver, power hold | | about 16,000 um^2 | not drawn: 1,339 transistors, most of them thick-oxide, at an assumed 12 um^2 each with wiring and high-voltage spacing |
-| macro | | about 0.027 mm^2 | the sum, an estimate |
+| row driver, column driver, power hold | | about 16,800 um^2 | not drawn: 1,360 transistors, most of them thick-oxide, at an assumed 12 um^2 each with wiring and high-voltage spacing, and about 420 um^2 of MIM capacitors in the power hold |
+| macro | | about 0.028 mm^2 | the sum, an estimate |
 
 A bit of the drawn column takes 36.5 um^2 (9.6 um by a 3.8 um row pitch), against the 150 um^2 cell reported in "A
 Low-Power, Single-Poly, Non-Volatile Memory for Passive RFID Tags" (sections 5 and 6).
@@ -250,11 +261,14 @@ high-voltage marking. The layout script checks every such spacing itself and wri
 ## Limits of the figures
 
 - The tunnelling model covers Fowler-Nordheim and direct tunnelling through an ideal oxide, placed on Ct only. The
-  retention figures add Cc and Mr by arithmetic, leave out trap-assisted and stress-induced leakage, and are
-  therefore optimistic, even though they already show the erased level falling by 0.40 V in a year.
+  retention figures add Cc and Mr by arithmetic, with each oxide's voltage from the kit's gate charge. They leave out
+  trap-assisted and stress-induced leakage and are therefore optimistic; even so, the single-ended read fails after
+  about six months at fs, 0 C.
 - The drivers and the power hold are schematics with estimated wire loads.
-- The power hold's VDD-good trip moves with the pMOS and nMOS corners in opposite directions. At fs, 1.4 V, 70 C it
-  draws 7.42 uA from VPP whenever VPP is up, and at sf, 1.95 V, 0 C a VDD dip sets the hold only at 0.63 V (corner
-  crossings note). Keep VPP off in read, and keep VDD above 1.4 V through a write.
+- The power hold's VDD-good trip is a fraction of VPP set by a ladder of matched thick nMOS, so it follows VPP by
+  about 0.2 V per volt. Over the five corners, the four crossings and VPP 4.75 to 5.25 V it releases the hold between
+  1.03 and 1.23 V of VDD and sets it again in a dip between 0.92 and 1.16 V, and it draws at most 4.3 nA from VPP
+  (power hold bench at nominal devices, corner crossings note). The ladder's nMOS each need an isolated p-well over
+  deep n-well, which the undrawn block assumes.
 - The macro model's read follows one delay from the trip to DOUT. At sf it is 10 % slower than the transistors,
   because there the decision inverter's delay depends on how fast SBL falls below the trip.
