@@ -69,11 +69,21 @@ valid again only at the next READY. Every read entry runs the whole settle again
 
 Written as the macro writes them (SL at VSS in erase and at VDD in program, '1' bits of the programmed row inhibited at
 VPP/2), ten writes of each data history, with every pulse length that the table above allows at the VPP
-(`signoff sim signoff/diet_sense.toml cell_window --corner CORNER`, schematic cell, from CIRUN).
+(`signoff sim signoff/diet_sense.toml cell_window --corner CORNER`, schematic cell, from the runs of commit
+34e8b69 that the cell window note tabulates in its section "Results").
 
 | figure | VPP | pulses | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-CELLTABLE
+| lowest erased level (V) | 4.75 V | 400 ms | 1.016 | 1.019 | 1.012 | 1.018 | 1.014 |
+| highest programmed level (V) | 4.75 V | 400 ms | -0.136 | 0.037 | -0.321 | -0.031 | -0.200 |
+| lowest erased level (V) | 5.0 V | 50 ms | 0.995 | 0.997 | 0.990 | 0.996 | 0.992 |
+| highest programmed level (V) | 5.0 V | 50 ms | -0.008 | 0.135 | -0.171 | 0.089 | -0.069 |
+| lowest erased level (V) | 5.0 V | 400 ms | 1.254 | 1.256 | 1.251 | 1.256 | 1.252 |
+| highest programmed level (V) | 5.0 V | 400 ms | -0.646 | -0.439 | -0.751 | -0.528 | -0.698 |
+| lowest erased level (V) | 5.25 V | 50 ms | 1.234 | 1.235 | 1.231 | 1.235 | 1.233 |
+| highest programmed level (V) | 5.25 V | 50 ms | -0.501 | -0.281 | -0.645 | -0.373 | -0.574 |
+| erased level crept over ten writes, worse pulse (V) | 5.25 V | 50 and 400 ms | 1.482 | 1.493 | 1.478 | 1.496 | 1.475 |
+| highest readout gate-to-source voltage (V) | 5.25 V | 50 and 400 ms | 4.766 | 4.778 | 4.754 | 4.768 | 4.763 |
 
 Every erased level is at 0.990 V or above and every programmed level at 0.135 V or below, the levels that the read
 benches start from, and each of these figures has a row at every corner. With 400 ms pulses at 5.25 V the window is
