@@ -69,8 +69,8 @@ valid again only at the next READY. Every read entry runs the whole settle again
 
 Written as the macro writes them (SL at VSS in erase and at VDD in program, '1' bits of the programmed row inhibited at
 VPP/2), ten writes of each data history, with every pulse length that the table above allows at the VPP
-(`signoff sim signoff/diet_sense.toml cell_window --corner CORNER`, schematic cell, from the runs of commit
-34e8b69 that the cell window note tabulates in its section "Results").
+(`signoff sim signoff/diet_sense.toml cell_window --corner CORNER`, schematic cell, from the clean-clone
+`bash .ci/run` of commit 754479f).
 
 | figure | VPP | pulses | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
